@@ -1,0 +1,147 @@
+* ----------------------------------------------------------------------------
+* sense_bank.spice    four trimmed StrongARM sense amplifiers
+* ----------------------------------------------------------------------------
+
+* ============================================================================
+* Trim device, one unit
+* ============================================================================
+* The unit works through its current and against it through the channel
+* charge and capacitance that it adds to its drain, so the step falls steeply
+* with L. On the read path at ss it is 8.2 mV at 0.7 um, 6.4 mV at 0.8 um,
+* 4.5 mV at 0.9 um and 3.0 mV at 1.0 um.
+* Each unit has its own gate driver, because a shared select gate dips as the
+* tail falls and made the 4-unit bit weaker than the 1-unit bit.
+
+.subckt sense_bank_trim_unit D ENB S VDD VSS
+XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 4.5 mV a unit on the read path at ss, 1.5 V
+XM1 D   G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* ============================================================================
+* Trim select, one side
+* ============================================================================
+* ENB[k] = not (MAG[k] and SIDE), inverted again at each unit
+
+.subckt sense_bank_select MAG0 MAG1 MAG2 SIDE ENB0 ENB1 ENB2 VDD VSS
+XNAND0 MAG0 SIDE ENB0 VDD VSS sense_bank_nand2
+XNAND1 MAG1 SIDE ENB1 VDD VSS sense_bank_nand2
+XNAND2 MAG2 SIDE ENB2 VDD VSS sense_bank_nand2
+.ends
+
+.subckt sense_bank_nand2 A B Y VDD VSS
+* static select, minimum with doubled series NMOS; it drives one to four unit
+* inverters
+XP1 Y   A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 Y   B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 Y   A MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends
+
+.subckt sense_bank_nor2 A B Y VDD VSS
+* latch gate, minimum; it drives one gate of its partner and the Q driver
+XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 Y   B MID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 Y   A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 Y   B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt sense_bank_inv A Y VDD VSS
+* minimum; the two output buffers are the same cell, so both amplifier nodes
+* see an equal load
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* ============================================================================
+* One amplifier
+* ============================================================================
+* SA above SAB pulls XP down first, so OUTN falls, SETQ rises and Q goes high.
+* SIGN = 0 switches the trim units in on the SA side, which moves the toggle
+* point towards negative splits; SIGN = 1 does the same on the SAB side.
+
+.subckt sense_bank_amp SA SAB SAE EQB MAG0 MAG1 MAG2 SIGN Q VDD VSS
+
+* input equalizer, 1 um so that SA and SAB settle to VDD within the 4 ns low
+* phase through the 3 fF wire and the input gates
+XEQ1 SA  EQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEQ2 SAB EQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEQ3 SA  EQB SAB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* tail, minimum L for a fast turn-on; its mismatch is common to both sides
+XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair, 2.1 mV sigma each. W/L = 40 keeps the trim unit off minimum L.
+XIN1 XP SA  TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XIN2 XN SAB TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* NMOS latch pair, 4 mV sigma each, divided by the input gain
+XLN1 OUTN OUTP XP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLN2 OUTP OUTN XN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS latch pair, 3/0.3 to keep its referred mismatch near 2 mV while it
+* restores the output high
+XLP1 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLP2 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* reset while SAE is low, 1 um restores the outputs and XP, XN within the
+* precharge phase
+XRS1 OUTN SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS2 OUTP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS3 XP   SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS4 XN   SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Tail reset, minimum size. Without it an enabled trim unit pulls the floating
+* tail up to VDD, so the tail level would depend on the code.
+XRS5 TAIL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* trim select gates
+XIS  SIGN SIGNB VDD VSS sense_bank_inv
+XSELP MAG0 MAG1 MAG2 SIGNB ENP0 ENP1 ENP2 VDD VSS sense_bank_select
+XSELN MAG0 MAG1 MAG2 SIGN  ENN0 ENN1 ENN2 VDD VSS sense_bank_select
+
+* trim units beside XIN1, weights 1, 2, 4
+XTP0  XP ENP0 TAIL VDD VSS sense_bank_trim_unit
+XTP1A XP ENP1 TAIL VDD VSS sense_bank_trim_unit
+XTP1B XP ENP1 TAIL VDD VSS sense_bank_trim_unit
+XTP2A XP ENP2 TAIL VDD VSS sense_bank_trim_unit
+XTP2B XP ENP2 TAIL VDD VSS sense_bank_trim_unit
+XTP2C XP ENP2 TAIL VDD VSS sense_bank_trim_unit
+XTP2D XP ENP2 TAIL VDD VSS sense_bank_trim_unit
+
+* trim units beside XIN2, weights 1, 2, 4
+XTN0  XN ENN0 TAIL VDD VSS sense_bank_trim_unit
+XTN1A XN ENN1 TAIL VDD VSS sense_bank_trim_unit
+XTN1B XN ENN1 TAIL VDD VSS sense_bank_trim_unit
+XTN2A XN ENN2 TAIL VDD VSS sense_bank_trim_unit
+XTN2B XN ENN2 TAIL VDD VSS sense_bank_trim_unit
+XTN2C XN ENN2 TAIL VDD VSS sense_bank_trim_unit
+XTN2D XN ENN2 TAIL VDD VSS sense_bank_trim_unit
+
+* matched output inverters keep the latch off the amplifier nodes
+XBN OUTN SETQ VDD VSS sense_bank_inv
+XBP OUTP RSTQ VDD VSS sense_bank_inv
+
+* NOR SR latch, inputs idle low while the amplifier is reset
+XL1 RSTQ QB  QL VDD VSS sense_bank_nor2
+XL2 SETQ QL  QB VDD VSS sense_bank_nor2
+
+* Q driver, 5 fF of wire and an inv_2 input
+XQP Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQN Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* ============================================================================
+* Bank
+* ============================================================================
+
+.subckt sense_bank SA0 SAB0 SA1 SAB1 SA2 SAB2 SA3 SAB3 SAE EQB
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7
++ TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15
++ Q0 Q1 Q2 Q3 VDD VSS
+XA0 SA0 SAB0 SAE EQB TRIM0  TRIM1  TRIM2  TRIM3  Q0 VDD VSS sense_bank_amp
+XA1 SA1 SAB1 SAE EQB TRIM4  TRIM5  TRIM6  TRIM7  Q1 VDD VSS sense_bank_amp
+XA2 SA2 SAB2 SAE EQB TRIM8  TRIM9  TRIM10 TRIM11 Q2 VDD VSS sense_bank_amp
+XA3 SA3 SAB3 SAE EQB TRIM12 TRIM13 TRIM14 TRIM15 Q3 VDD VSS sense_bank_amp
+.ends
