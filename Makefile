@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, benches and tests of the gamsram macro
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/gamsram.toml
+CORNER  ?= tt
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+
+NETLISTS := netlist/array.spice netlist/gamsram.spice netlist/gamsram_probe.spice
+STIMULUS := $(addprefix benches/stimulus/,pattern.spice pattern.expect checkerboard.spice \
+              checkerboard.expect energy.spice energy.expect standby_ic.spice standby_save.spice array_zero_ic.spice)
+
+.PHONY: all netlists stimulus cosim test unit signoff pending clean \
+        bitcell trim pattern checkerboard standby energy sense inverter
+
+all: netlists stimulus cosim
+
+# ============================================================================
+# Build
+# ============================================================================
+
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: scripts/gen_netlist.py
+	$(PYTHON) scripts/gen_netlist.py --out netlist
+
+stimulus: $(STIMULUS)
+
+$(STIMULUS) &: scripts/gen_stimulus.py
+	$(PYTHON) scripts/gen_stimulus.py --out benches/stimulus
+
+cosim: build/trim_controller.so
+
+# vlnggen takes only a .v source, so the SystemVerilog file is copied first
+build/trim_controller.so: rtl/trim_controller.sv
+	mkdir -p build
+	cp rtl/trim_controller.sv build/trim_controller.v
+	cd build && ngspice vlnggen trim_controller.v
+
+# ============================================================================
+# Benches, one corner while designing
+# ============================================================================
+
+bitcell trim pattern checkerboard standby energy sense inverter: all
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/sim/$@
+
+# ============================================================================
+# Tests
+# ============================================================================
+
+test: all unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

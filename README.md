@@ -1,0 +1,138 @@
+# gamsram
+
+gamsram is a 256-bit synchronous single-port SRAM hard macro in SKY130 1.8 V
+devices. It holds 64 words of 4 bits in 16 rows of 16 columns, with a 4:1
+column multiplexer in front of each of four sense amplifiers. It serves as the
+sample buffer of a wearable biopotential-monitor SoC whose battery rail sags
+from 1.95 V to 1.5 V, and it works over 1.5 to 1.95 V and 0 to 70 C.
+
+Each sense amplifier is a StrongARM latch with a signed 4-bit offset trim. A
+successive-approximation search in `rtl/trim_controller.sv` sets the four
+codes once in production, in trim mode (a read with no wordline raised), and
+the tester then holds them on the static TRIM pins. This lets the macro read
+across mismatch at 1.5 V.
+
+## 1. Block diagram
+
+The diagram shows the signal flow of one access.
+
+```
+ CLK CEN WEN TM A[5:0] D[3:0]
+  |   |   |   |    |      |
+  v   v   v   v    v      v
+ +------------------------------+  RA[5:2], WLEN  +-------------+  WL[15:0]
+ | timing_control               |---------------->| row_decoder |-----------+
+ | input latches, clock buffer, |                 +-------------+           |
+ | PRE_B, WLEN, EQB, column     |                                           v
+ | selects, SAE chain           |  PRE_B   +-----------+   +---------------------------+
+ |                              |--------->| precharge |-->| 16 x 16 bitcell array     |
+ |                              |          |   x 16    |   | (256 x bitcell, CR = 2)   |
+ |                              |          +-----------+   +-------------+-------------+
+ |                              |  RSB, WS, WD                           | BL/BLB x 16
+ |                              |--------------------------> +-----------v-------------+
+ |                              |                            | column_mux x 4          |
+ |                              |  SAE, EQB                  +-----------+-------------+
+ |                              |--------------------------> +-----------v-------------+
+ +------------------------------+            TRIM[15:0] ---->| sense_bank              |--> Q[3:0]
+                                                             | 4 x (SA, trim, latch)   |
+                                                             +-------------------------+
+```
+
+## 2. Ports
+
+The macro ports are listed below. Every input except TRIM is sampled on the
+rising edge of CLK.
+
+| Port     | Direction | Width | Function                                                        |
+|----------|-----------|-------|-----------------------------------------------------------------|
+| CLK      | input     | 1     | Clock. The high phase is the access, the low phase precharges   |
+| CEN      | input     | 1     | Chip enable, active low                                         |
+| WEN      | input     | 1     | Write enable, active low                                        |
+| TM       | input     | 1     | Trim mode, a read with no wordline raised                       |
+| A        | input     | 6     | Address. A[5:2] selects the row, A[1:0] the column of each group |
+| D        | input     | 4     | Write data                                                      |
+| TRIM     | input     | 16    | Static trim. TRIM[4i+3] is the sign of amplifier i, TRIM[4i+2:4i] its magnitude |
+| Q        | output    | 4     | Read data, held until the next read                             |
+| VDD, VSS | supply    |       | 1.5 to 1.95 V                                                   |
+
+## 3. Results
+
+The table gives the figures of one whole `signoff run signoff/gamsram.toml`
+made by `.ci/run` in a clean clone on this machine (8 cores, 60 min of wall
+time). Every figure comes from the schematic with the estimated wire loads,
+because nothing is drawn yet, although the specification asks for the
+extracted sense amplifiers on read access, offset and pattern. The run ended
+with SIGNOFF OPEN, since the rows and parts listed in `signoff/pending` are
+not built.
+
+| Figure                              | Limit        | Value           | Run                                        |
+|-------------------------------------|--------------|-----------------|--------------------------------------------|
+| Checkerboard bit errors             | 0            | 0               | checkerboard, tt, 1.8 V                    |
+| Read energy per access              | 4 pJ         | 3.63 pJ         | checkerboard, tt, 1.8 V                    |
+| Pattern bit errors                  | 0            | 0               | pattern, every corner, 1.5 and 1.95 V      |
+| Read access, clock edge to Q        | 8 ns         | 3.62 ns         | pattern, ss, 1.5 V (worst corner)          |
+| Pattern at 1.4 V (stretch)          | 0            | 0, access 4.58 ns | pattern, ss, 1.4 V                       |
+| Trimmed offset, every amplifier     | -8 to 8 mV   | -5.14 to 4.89 mV | trim, ss, 1.5 V, 40 samples               |
+| Untrimmed offset sigma, amplifier 0 |              | 4.45 mV         | trim, ss, 1.5 V, 40 samples                |
+| Trim step on the read path          |              | 3.74 to 5.25 mV | trim, ss, 1.5 V, 40 samples                |
+| Read SNM, mean minus 3 sigma        | 60 mV        | 224 mV          | bitcell, fast_n_hot, 1.5 V, 200 samples (worst corner) |
+| Write flips, both ways in 3 ns      | 2            | 2               | bitcell, every corner, 1.5 V, 200 samples  |
+| Read split to 60 mV                 | 1.14 ns      | 0.098 ns        | bitcell, slow_n_cold, 1.5 V, 200 samples   |
+| Wordline to SAE                     |              | 1.15 ns         | pattern, slow_n_cold, 1.5 V                |
+| Standby current (stretch)           | 3 uA         | 2.72 uA         | standby, ff, 1.95 V                        |
+
+The read split row is the project's own. It holds the slowest cell of 200 to
+the macro's wordline-to-SAE delay at `slow_n_cold`. The energy bench, run
+outside CI at `tt`, splits the read energy by block (3.59 pJ over eight reads
+in total, see `doc/design_review.rst`).
+
+The model, the trim logic's bench, reset test and flow, the drawn
+`sense_bank`, the planted faults and the datasheet are not built yet. They
+stand in `signoff/pending`, with their reasons.
+
+No feedback amplifier or self-biased block exists in the macro, so no
+stability or start-up figure applies.
+
+## 4. Use
+
+The project needs these tools on the path:
+
+- `signoff`, the sign-off command. Only a run whose last line is
+  `SIGNOFF PASS` is signed off. Any other last line means that some row is
+  missed, pending or could not run.
+- ngspice 45 and Verilator (the trim controller runs in ngspice through
+  `d_cosim`, built by `ngspice vlnggen`).
+- Python 3 with numpy and pytest, GNU make.
+- The SKY130 kit under `$PDK_ROOT`.
+
+On a fresh machine, the typical checkerboard (write and read back every word
+at `tt`, 1.8 V) runs with
+
+```
+make checkerboard
+```
+
+and the tests (unit tests, then `signoff run` on every configuration in
+`signoff/`, then the pending list) run with
+
+```
+make test
+```
+
+`make BENCH CORNER=NAME` runs any other bench at one corner, and `.ci/run`
+installs what CI needs and runs `make test`.
+
+## 5. Files
+
+The project is laid out as below.
+
+| Path                    | Contents                                                      |
+|-------------------------|---------------------------------------------------------------|
+| `cells/`                | one hand-written SPICE subcircuit a block                     |
+| `netlist/`              | array and top level, generated by `scripts/gen_netlist.py`    |
+| `rtl/`                  | the trim controller in SystemVerilog                          |
+| `benches/`              | ngspice decks, and stimulus generated by `scripts/gen_stimulus.py` |
+| `meas/`                 | measurements run after the decks (SNM, reads, standby)        |
+| `signoff/`              | sign-off configuration, the locked limits and the pending list |
+| `tests/`                | unit tests of the measurement code and the stimulus           |
+| `doc/`                  | design review table and notes on design failures              |
