@@ -49,6 +49,8 @@ XPO     Y    YB   VDD  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.
 * wide device that is off in standby, so it gets L = 0.18 to cut leakage.
 
 .subckt row_decoder_row PL PH WLEN WL VDD VSS
+* NAND3: three NMOS in series at 1.5 um pull WLB down about as fast as one
+* 0.5 um device; the parallel PMOS raise WLB only to end the access, so 0.84
 XN1     WLB  WLEN N1   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
 XN2     N1   PH   N2   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
 XN3     N2   PL   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
@@ -56,6 +58,8 @@ XP1     WLB  WLEN VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XP2     WLB  PH   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP3     WLB  PL   VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* driver: PMOS 4.0 raises the 60 fF wordline on the read path; NMOS 1.5 pulls
+* it down at the end of the access, which the precharge hold-off waits for
 XND     WL   WLB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
 XPD     WL   WLB  VDD  VDD sky130_fd_pr__pfet_01v8 w=4.0  l=0.18 ad=1.16   as=1.16   pd=8.58 ps=8.58
 .ends row_decoder_row

@@ -13,6 +13,7 @@
 * tail falls and made the 4-unit bit weaker than the 1-unit bit.
 
 .subckt sense_bank_trim_unit D ENB S VDD VSS
+* gate driver: minimum inverter, since it carries one 0.42 x 0.9 um gate
 XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 4.5 mV a unit on the read path at ss, 1.5 V
