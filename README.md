@@ -59,7 +59,8 @@ rising edge of CLK.
 
 The table gives the figures of one whole `signoff run signoff/gamsram.toml`
 made by `.ci/run` in a clean clone on this machine (8 cores, 60 min of wall
-time). Every figure comes from the schematic with the estimated wire loads,
+time for the signoff run; the whole of `.ci/run` took 66 min then and 93 min
+in a later run of the same sources, whose rows gave the same figures). Every figure comes from the schematic with the estimated wire loads,
 because nothing is drawn yet, although the specification asks for the
 extracted sense amplifiers on read access, offset and pattern. The run ended
 with SIGNOFF OPEN, since the rows and parts listed in `signoff/pending` are
