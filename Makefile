@@ -12,7 +12,7 @@ STIMULUS := $(addprefix benches/stimulus/,pattern.spice pattern.expect checkerbo
               checkerboard.expect energy.spice energy.expect standby_ic.spice standby_save.spice array_zero_ic.spice)
 
 .PHONY: all netlists stimulus cosim test unit signoff pending clean \
-        bitcell trim pattern checkerboard standby energy sense inverter
+        bitcell trim pattern checkerboard standby energy trim_direction inverter
 
 all: netlists stimulus cosim
 
@@ -42,7 +42,7 @@ build/trim_controller.so: rtl/trim_controller.sv
 # Benches, one corner while designing
 # ============================================================================
 
-bitcell trim pattern checkerboard standby energy sense inverter: all
+bitcell trim pattern checkerboard standby energy trim_direction inverter: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/sim/$@
 
 # ============================================================================

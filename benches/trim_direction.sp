@@ -1,6 +1,6 @@
-sense bank toggle split by trim code
+gamsram sense bank toggle split by trim code
 * ----------------------------------------------------------------------------
-* sense.sp    sense bank alone, toggle split by trim code
+* trim_direction.sp    sense bank alone, toggle split by trim code
 * ----------------------------------------------------------------------------
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
