@@ -191,11 +191,11 @@ alter rclblb resistance = 1
 set wr_singlescale
 set wr_vecnames
 alter rfq resistance = 1
-dc vfq 0 $&vmax 0.005
+dc vfq 0 $&vmax 0.01
 wrdata snm_force_q.txt v(q) v(qb)
 alter rfq  resistance = 1e12
 alter rfqb resistance = 1
-dc vfqb 0 $&vmax 0.005
+dc vfqb 0 $&vmax 0.01
 wrdata snm_force_qb.txt v(q) v(qb)
 
 * writes and reads from the initial state

@@ -1,6 +1,6 @@
-gamsram sense bank toggle split by trim code
+gamsram trim direction of the sense bank
 * ----------------------------------------------------------------------------
-* trim_direction.sp    sense bank alone, toggle split by trim code
+* trim_direction.sp    full-scale trim of the bank alone, both signs
 * ----------------------------------------------------------------------------
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -20,31 +20,75 @@ CSAE    sae     0       8f
 * ============================================================================
 * Inputs through the bitline impedance
 * ============================================================================
-* The control section rewrites both sources before each run.
-VA      a_src   0       PWL(0 {vdd} 1n {vdd})
-VB      b_src   0       PWL(0 {vdd} 1n {vdd})
-RA1     a_src   bla     3k
-CA1     bla     0       30f
-RA2     bla     sa      1k
-CA2     sa      0       3f
-RB1     b_src   blb     3k
-CB1     blb     0       30f
-RB2     blb     sab     1k
-CB2     sab     0       3f
+* Each amplifier has its own pair of inputs. The control section rewrites
+* the sources before each run.
+
+VA0     a_src0  0       PWL(0 {vdd} 1n {vdd})
+RA01    a_src0  bla0    3k
+CA01    bla0    0       30f
+RA02    bla0    sa0     1k
+CA02    sa0     0       3f
+VB0     b_src0  0       PWL(0 {vdd} 1n {vdd})
+RB01    b_src0  blb0    3k
+CB01    blb0    0       30f
+RB02    blb0    sab0    1k
+CB02    sab0    0       3f
+
+VA1     a_src1  0       PWL(0 {vdd} 1n {vdd})
+RA11    a_src1  bla1    3k
+CA11    bla1    0       30f
+RA12    bla1    sa1     1k
+CA12    sa1     0       3f
+VB1     b_src1  0       PWL(0 {vdd} 1n {vdd})
+RB11    b_src1  blb1    3k
+CB11    blb1    0       30f
+RB12    blb1    sab1    1k
+CB12    sab1    0       3f
+
+VA2     a_src2  0       PWL(0 {vdd} 1n {vdd})
+RA21    a_src2  bla2    3k
+CA21    bla2    0       30f
+RA22    bla2    sa2     1k
+CA22    sa2     0       3f
+VB2     b_src2  0       PWL(0 {vdd} 1n {vdd})
+RB21    b_src2  blb2    3k
+CB21    blb2    0       30f
+RB22    blb2    sab2    1k
+CB22    sab2    0       3f
+
+VA3     a_src3  0       PWL(0 {vdd} 1n {vdd})
+RA31    a_src3  bla3    3k
+CA31    bla3    0       30f
+RA32    bla3    sa3     1k
+CA32    sa3     0       3f
+VB3     b_src3  0       PWL(0 {vdd} 1n {vdd})
+RB31    b_src3  blb3    3k
+CB31    blb3    0       30f
+RB32    blb3    sab3    1k
+CB32    sab3    0       3f
 
 * ============================================================================
 * Bank and load
 * ============================================================================
-* All four amplifiers share the inputs and the code. Amplifier 0 is judged.
-VM0     m0      0       0
-VM1     m1      0       0
-VM2     m2      0       0
-VSG     sg      0       0
-XBANK   sa sab sa sab sa sab sa sab sae eqb
-+       m0 m1 m2 sg m0 m1 m2 sg m0 m1 m2 sg m0 m1 m2 sg
-+       q q1 q2 q3 vdd 0 sense_bank
-XL      q       0 0 vdd vdd ql sky130_fd_sc_hd__inv_2
-CQ      q       0       5f
+* Static codes through kit buffers: amplifiers 0 and 3 at zero, amplifier 1
+* at full scale on the SAB side (SIGN = 1), amplifier 2 at full scale on the
+* SA side.
+XBHI    vdd     0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+XBLO    0       0 0 vdd vdd low  sky130_fd_sc_hd__buf_2
+XBANK   sa0 sab0 sa1 sab1 sa2 sab2 sa3 sab3 sae eqb
++       low  low  low  low
++       high high high high
++       high high high low
++       low  low  low  low
++       q0 q1 q2 q3 vdd 0 sense_bank
+XL0     q0      0 0 vdd vdd ql0 sky130_fd_sc_hd__inv_2
+XL1     q1      0 0 vdd vdd ql1 sky130_fd_sc_hd__inv_2
+XL2     q2      0 0 vdd vdd ql2 sky130_fd_sc_hd__inv_2
+XL3     q3      0 0 vdd vdd ql3 sky130_fd_sc_hd__inv_2
+CQ0     q0      0       5f
+CQ1     q1      0       5f
+CQ2     q2      0       5f
+CQ3     q3      0       5f
 
 .control
 set noaskquit
@@ -54,68 +98,97 @@ setplot const
 let vd = $supply
 let half = vd / 2
 
-* codes as sign, bit 0, bit 1, bit 2
-compose codes values 0 0 0 0  0 1 0 0  0 0 1 0  0 0 0 1  0 1 1 1  1 1 0 0  1 0 1 0  1 0 0 1  1 1 1 1
+* ============================================================================
+* Toggle split by bisection, after a read of 0
+* ============================================================================
+* A positive split lowers SAB, so SA > SAB reads 1. The four amplifiers are
+* bisected together, one run a step.
 let force = 0.25
+let low = vector(4) * 0 - 0.128
+let high = vector(4) * 0 + 0.128
+let judged = vector(4) * 0
+let forced = vector(4) * 0
 
-let k = 0
-while k lt 9
-  let level = codes[4 * k] * vd
-  alter vsg dc = $&level
-  let level = codes[4 * k + 1] * vd
-  alter vm0 dc = $&level
-  let level = codes[4 * k + 2] * vd
-  alter vm1 dc = $&level
-  let level = codes[4 * k + 3] * vd
-  alter vm2 dc = $&level
-
-* ============================================================================
-* Bisection on the split, after a read of 0 and after a read of 1
-* ============================================================================
-* A positive split lowers SAB, so SA > SAB reads 1.
-  let previous = 0
-  while previous lt 2
-    let low = -0.08
-    let high = 0.08
-    let iteration = 0
-    while iteration lt 13
-      let split = (low + high) / 2
-      let forced_a = vd - force * (previous eq 0)
-      let forced_b = vd - force * (previous eq 1)
-      let judged_a = vd + split * (split lt 0)
-      let judged_b = vd - split * (split gt 0)
-      compose wave_a values 0 $&vd 1.2e-9 $&vd 1.3e-9 $&forced_a 5.2e-9 $&forced_a 5.3e-9 $&vd 7.2e-9 $&vd 7.3e-9 $&judged_a 12e-9 $&judged_a
-      compose wave_b values 0 $&vd 1.2e-9 $&vd 1.3e-9 $&forced_b 5.2e-9 $&forced_b 5.3e-9 $&vd 7.2e-9 $&vd 7.3e-9 $&judged_b 12e-9 $&judged_b
-      alter @va[pwl] = wave_a
-      alter @vb[pwl] = wave_b
-      tran 20p 11n
-      meas tran q_forced find v(q) at=6.9n
-      meas tran q_judged find v(q) at=10.9n
-      set forced = "$&q_forced"
-      set judged = "$&q_judged"
-      setplot const
-      destroy all
-      if ($forced gt half) ne previous
-        echo "Error: the forced read did not set the previous Q"
-      end
-      if $judged gt half
-        let high = split
-      else
-        let low = split
-      end
-      let iteration = iteration + 1
-    end
-    if (high gt 0.0799) | (low lt -0.0799)
-      echo "Error: no toggle within 80 mV"
-    end
-    let sign_bit = codes[4 * k]
-    let units = codes[4 * k + 1] + 2 * codes[4 * k + 2] + 4 * codes[4 * k + 3]
-    let toggle = 500 * (low + high)
-    echo "sign $&sign_bit units $&units previous_q $&previous toggle_mv = $&toggle"
-    let previous = previous + 1
+let iteration = 0
+while iteration lt 9
+  let split = (low + high) / 2
+  let forced_a = vd - force
+  let part = split[0]
+  let level_a = vd + part * (part lt 0)
+  let level_b = vd - part * (part gt 0)
+  compose wave_a values 0 $&vd 1.2e-9 $&vd 1.3e-9 $&forced_a 5.2e-9 $&forced_a 5.3e-9 $&vd 7.2e-9 $&vd 7.3e-9 $&level_a 12e-9 $&level_a
+  compose wave_b values 0 $&vd 7.2e-9 $&vd 7.3e-9 $&level_b 12e-9 $&level_b
+  alter @va0[pwl] = wave_a
+  alter @vb0[pwl] = wave_b
+  let part = split[1]
+  let level_a = vd + part * (part lt 0)
+  let level_b = vd - part * (part gt 0)
+  compose wave_a values 0 $&vd 1.2e-9 $&vd 1.3e-9 $&forced_a 5.2e-9 $&forced_a 5.3e-9 $&vd 7.2e-9 $&vd 7.3e-9 $&level_a 12e-9 $&level_a
+  compose wave_b values 0 $&vd 7.2e-9 $&vd 7.3e-9 $&level_b 12e-9 $&level_b
+  alter @va1[pwl] = wave_a
+  alter @vb1[pwl] = wave_b
+  let part = split[2]
+  let level_a = vd + part * (part lt 0)
+  let level_b = vd - part * (part gt 0)
+  compose wave_a values 0 $&vd 1.2e-9 $&vd 1.3e-9 $&forced_a 5.2e-9 $&forced_a 5.3e-9 $&vd 7.2e-9 $&vd 7.3e-9 $&level_a 12e-9 $&level_a
+  compose wave_b values 0 $&vd 7.2e-9 $&vd 7.3e-9 $&level_b 12e-9 $&level_b
+  alter @va2[pwl] = wave_a
+  alter @vb2[pwl] = wave_b
+  let part = split[3]
+  let level_a = vd + part * (part lt 0)
+  let level_b = vd - part * (part gt 0)
+  compose wave_a values 0 $&vd 1.2e-9 $&vd 1.3e-9 $&forced_a 5.2e-9 $&forced_a 5.3e-9 $&vd 7.2e-9 $&vd 7.3e-9 $&level_a 12e-9 $&level_a
+  compose wave_b values 0 $&vd 7.2e-9 $&vd 7.3e-9 $&level_b 12e-9 $&level_b
+  alter @va3[pwl] = wave_a
+  alter @vb3[pwl] = wave_b
+  tran 20p 11n
+  meas tran f0 find v(q0) at=6.9n
+  meas tran f1 find v(q1) at=6.9n
+  meas tran f2 find v(q2) at=6.9n
+  meas tran f3 find v(q3) at=6.9n
+  meas tran j0 find v(q0) at=10.9n
+  meas tran j1 find v(q1) at=10.9n
+  meas tran j2 find v(q2) at=10.9n
+  meas tran j3 find v(q3) at=10.9n
+  set last = $curplot
+  setplot const
+  let forced[0] = {$last}.f0
+  let forced[1] = {$last}.f1
+  let forced[2] = {$last}.f2
+  let forced[3] = {$last}.f3
+  let judged[0] = {$last}.j0 gt half
+  let judged[1] = {$last}.j1 gt half
+  let judged[2] = {$last}.j2 gt half
+  let judged[3] = {$last}.j3 gt half
+  destroy $last
+  if vecmax(forced) gt half
+    echo "Error: a forced read did not set Q to 0"
   end
-  let k = k + 1
+  let high = judged * split + (1 - judged) * high
+  let low  = judged * low + (1 - judged) * split
+  let iteration = iteration + 1
 end
+if (vecmax(high) gt 0.1279) | (vecmin(low) lt -0.1279)
+  echo "Error: no toggle within 128 mV"
+end
+
+* ============================================================================
+* Figures
+* ============================================================================
+* Both full-scale corrections are positive when each sign moves the toggle
+* split the way the trim search expects.
+let toggle = 500 * (low + high)
+let zero = (toggle[0] + toggle[3]) / 2
+let up = toggle[1] - zero
+let down = zero - toggle[2]
+let value = toggle[0]
+echo "toggle_zero_mv = $&value"
+let value = toggle[3]
+echo "toggle_zero_mv = $&value"
+echo "full_scale_up_mv = $&up"
+echo "full_scale_down_mv = $&down"
+echo "correction_mv = $&up"
+echo "correction_mv = $&down"
 quit
 .endc
 .end
