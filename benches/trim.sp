@@ -8,13 +8,11 @@ gamsram trim search and sense-amplifier offset
 * ============================================================================
 * Parameters
 * ============================================================================
-* r<k>s<i> is the split asked of amplifier i in read k, as the volts that the
-* coupling source steps (positive lowers BLB, so SA > SAB). c<n> is CODE[n].
-
 * tstep falls after PRE_B and EQB release (0.7 ns at ss) and well before SAE
-* (2.7 ns). tback lies in the precharge phase. ccpl gives about 220 mV of split
-* for the 2 V step of a forced read. search_mv adds a fixed split to every
-* search read.
+* (2.7 ns). tback lies in the precharge phase. ccpl gives about 190 mV of
+* split for the 2 V step of a forced read. search_mv adds a fixed split to
+* every search read. with_step = 1 adds a pass at one unit beyond the
+* searched code, which prints the trim step.
 .param tfirst    = 2n
 .param tclk      = 12n
 .param thigh     = 8n
@@ -22,18 +20,8 @@ gamsram trim search and sense-amplifier offset
 .param tstep     = 1.2n
 .param tback     = 9.5n
 .param ccpl      = 4f
-.param start     = 0
-.param tidle     = 1
 .param search_mv = 0
-
-.param r1s0=0 r1s1=0 r1s2=0 r1s3=0
-.param r2s0=0 r2s1=0 r2s2=0 r2s3=0
-.param r3s0=0 r3s1=0 r3s2=0 r3s3=0
-.param r4s0=0 r4s1=0 r4s2=0 r4s3=0
-.param r5s0=0 r5s1=0 r5s2=0 r5s3=0
-.param r6s0=0 r6s1=0 r6s2=0 r6s3=0
-.param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0
-.param c8=0 c9=0 c10=0 c11=0 c12=0 c13=0 c14=0 c15=0
+.param with_step = 0
 
 * ============================================================================
 * Supplies
@@ -44,9 +32,11 @@ VBENCH  vbench  0       {vdd}
 * ============================================================================
 * Bench inputs through kit buffers
 * ============================================================================
+* CEN and START are levels that the control section changes between cycles,
+* away from every clock edge.
 VCLK    clk_in  0       PULSE(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {thigh-tedge} {tclk})
 XBCLK   clk_in  0 0 vbench vbench clk  sky130_fd_sc_hd__buf_2
-VCEN    cen_in  0       PWL(0 0 {tidle} 0 {tidle+tedge} {vdd})
+VCEN    cen_in  0       0
 XBCEN   cen_in  0 0 vbench vbench cen  sky130_fd_sc_hd__buf_2
 XBA0    0       0 0 vbench vbench a0   sky130_fd_sc_hd__buf_2
 XBA1    0       0 0 vbench vbench a1   sky130_fd_sc_hd__buf_2
@@ -127,51 +117,38 @@ CBL  BL  VSS 10f
 CBLB BLB VSS 10f
 .ends
 
-* The split comes from a source stepping a small capacitor on one bitline
-* after precharge releases, and returns while precharge is on again.
-.subckt trim_split BL a1=0 a2=0 a3=0 a4=0 a5=0 a6=0
-VSTEP DRIVE 0 PWL(0 0
-+ {tfirst+0*tclk+tstep} 0 {tfirst+0*tclk+tstep+tedge} {-a1}
-+ {tfirst+0*tclk+tback} {-a1} {tfirst+0*tclk+tback+1n} 0
-+ {tfirst+1*tclk+tstep} 0 {tfirst+1*tclk+tstep+tedge} {-a2}
-+ {tfirst+1*tclk+tback} {-a2} {tfirst+1*tclk+tback+1n} 0
-+ {tfirst+2*tclk+tstep} 0 {tfirst+2*tclk+tstep+tedge} {-a3}
-+ {tfirst+2*tclk+tback} {-a3} {tfirst+2*tclk+tback+1n} 0
-+ {tfirst+3*tclk+tstep} 0 {tfirst+3*tclk+tstep+tedge} {-a4}
-+ {tfirst+3*tclk+tback} {-a4} {tfirst+3*tclk+tback+1n} 0
-+ {tfirst+4*tclk+tstep} 0 {tfirst+4*tclk+tstep+tedge} {-a5}
-+ {tfirst+4*tclk+tback} {-a5} {tfirst+4*tclk+tback+1n} 0
-+ {tfirst+5*tclk+tstep} 0 {tfirst+5*tclk+tstep+tedge} {-a6}
-+ {tfirst+5*tclk+tback} {-a6} {tfirst+5*tclk+tback+1n} 0)
-CCPL DRIVE BL {ccpl}
-.ends
-
-.subckt trim_group RSB0 RSB1 RSB2 RSB3 WS0 WS1 WS2 WS3 D SA SAB PRE_B VDD VSS
-+ s1=0 s2=0 s3=0 s4=0 s5=0 s6=0
+* The split comes from a step on a small capacitor on one bitline after
+* precharge releases, which returns while precharge is on again. LEVEL is the
+* step asked of the next read, in volts, positive to lower BLB; the control
+* section sets it between cycles, while WINDOW is low.
+.subckt trim_group RSB0 RSB1 RSB2 RSB3 WS0 WS1 WS2 WS3 D SA SAB PRE_B LEVEL WINDOW VDD VSS
 XCOL0 BL0 BLB0 PRE_B VDD VSS trim_column
 XCOL1 BL1 BLB1 PRE_B VDD VSS trim_spare_column
 XCOL2 BL2 BLB2 PRE_B VDD VSS trim_spare_column
 XCOL3 BL3 BLB3 PRE_B VDD VSS trim_spare_column
 XMUX  BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RSB0 RSB1 RSB2 RSB3 WS0 WS1 WS2 WS3
 +     D SA SAB VDD VSS column_mux
-XSPA  BL0  trim_split a1={max(-s1,0)} a2={max(-s2,0)} a3={max(-s3,0)}
-+                     a4={max(-s4,0)} a5={max(-s5,0)} a6={max(-s6,0)}
-XSPB  BLB0 trim_split a1={max(s1,0)} a2={max(s2,0)} a3={max(s3,0)}
-+                     a4={max(s4,0)} a5={max(s5,0)} a6={max(s6,0)}
+BSPA  DRIVEA 0 V = -max(-v(LEVEL), 0) * v(WINDOW)
+BSPB  DRIVEB 0 V = -max(v(LEVEL), 0) * v(WINDOW)
+CCPA  DRIVEA BL0  {ccpl}
+CCPB  DRIVEB BLB0 {ccpl}
 
 * multiplexed bitline to amplifier input
 CSA   SA  VSS 3f
 CSAB  SAB VSS 3f
 .ends
 
-XG0 rsb0 rsb1 rsb2 rsb3 ws0 ws1 ws2 ws3 wd0 sa0 sab0 pre_b vdd 0 trim_group
-+   s1={r1s0} s2={r2s0} s3={r3s0} s4={r4s0} s5={r5s0} s6={r6s0}
-XG1 rsb0 rsb1 rsb2 rsb3 ws0 ws1 ws2 ws3 wd1 sa1 sab1 pre_b vdd 0 trim_group
-+   s1={r1s1} s2={r2s1} s3={r3s1} s4={r4s1} s5={r5s1} s6={r6s1}
-XG2 rsb0 rsb1 rsb2 rsb3 ws0 ws1 ws2 ws3 wd2 sa2 sab2 pre_b vdd 0 trim_group
-+   s1={r1s2} s2={r2s2} s3={r3s2} s4={r4s2} s5={r5s2} s6={r6s2}
-XG3 rsb0 rsb1 rsb2 rsb3 ws0 ws1 ws2 ws3 wd3 sa3 sab3 pre_b vdd 0 trim_group
-+   s1={r1s3} s2={r2s3} s3={r3s3} s4={r4s3} s5={r5s3} s6={r6s3}
+* step window, 1 V while the split is applied, with a 1 ns return
+VWIN    window  0       PULSE(0 1 {tfirst+tstep} {tedge} 1n {tback-tstep-tedge} {tclk})
+VL0     level0  0       0
+VL1     level1  0       0
+VL2     level2  0       0
+VL3     level3  0       0
+
+XG0 rsb0 rsb1 rsb2 rsb3 ws0 ws1 ws2 ws3 wd0 sa0 sab0 pre_b level0 window vdd 0 trim_group
+XG1 rsb0 rsb1 rsb2 rsb3 ws0 ws1 ws2 ws3 wd1 sa1 sab1 pre_b level1 window vdd 0 trim_group
+XG2 rsb0 rsb1 rsb2 rsb3 ws0 ws1 ws2 ws3 wd2 sa2 sab2 pre_b level2 window vdd 0 trim_group
+XG3 rsb0 rsb1 rsb2 rsb3 ws0 ws1 ws2 ws3 wd3 sa3 sab3 pre_b level3 window vdd 0 trim_group
 
 * ============================================================================
 * Sense bank and its load
@@ -193,33 +170,27 @@ CQ3     q3      0       5f
 * ============================================================================
 * Trim controller
 * ============================================================================
-* Every output is low under reset, and CODE rises only after 1 ns. The
-* co-simulation library keeps its last outputs across a reset of ngspice and
-* reports only changes, so an output high at both ends would stay low here.
+* CODE stands for the tester's static pins. It is zero until the searched
+* code has been shifted out, and then carries that code.
 
 VRST    rst_in   0 PWL(0 0 1.5n 0 {1.5n+tedge} {vdd})
-VSTART  start_in 0 PWL(0 0 1.5n 0 {1.5n+tedge} {start*vdd}
-+                      {tfirst+tclk/2} {start*vdd} {tfirst+tclk/2+tedge} 0)
-
-.subckt trim_code_bit OUT level=0
-VBIT OUT 0 PWL(0 0 1n 0 {1n+tedge} {level*vdd})
-.ends
-XCD0  code0  trim_code_bit level={c0}
-XCD1  code1  trim_code_bit level={c1}
-XCD2  code2  trim_code_bit level={c2}
-XCD3  code3  trim_code_bit level={c3}
-XCD4  code4  trim_code_bit level={c4}
-XCD5  code5  trim_code_bit level={c5}
-XCD6  code6  trim_code_bit level={c6}
-XCD7  code7  trim_code_bit level={c7}
-XCD8  code8  trim_code_bit level={c8}
-XCD9  code9  trim_code_bit level={c9}
-XCD10 code10 trim_code_bit level={c10}
-XCD11 code11 trim_code_bit level={c11}
-XCD12 code12 trim_code_bit level={c12}
-XCD13 code13 trim_code_bit level={c13}
-XCD14 code14 trim_code_bit level={c14}
-XCD15 code15 trim_code_bit level={c15}
+VSTART  start_in 0 0
+VC0     code0    0 0
+VC1     code1    0 0
+VC2     code2    0 0
+VC3     code3    0 0
+VC4     code4    0 0
+VC5     code5    0 0
+VC6     code6    0 0
+VC7     code7    0 0
+VC8     code8    0 0
+VC9     code9    0 0
+VC10    code10   0 0
+VC11    code11   0 0
+VC12    code12   0 0
+VC13    code13   0 0
+VC14    code14   0 0
+VC15    code15   0 0
 
 AIN  [clk rst_in start_in q3 q2 q1 q0
 +     code15 code14 code13 code12 code11 code10 code9 code8
@@ -270,77 +241,108 @@ XBT15 tpin15 0 0 vbench vbench trim15 sky130_fd_sc_hd__buf_2
 
 .csparam vlevel       = {vdd}
 .csparam search_split = {search_mv*1m}
-.csparam thold        = {tfirst+5*tclk+6n}
-.csparam tserial      = {tfirst+6*tclk+6n}
-.csparam tperiod      = {tclk}
-.csparam tsearch      = {tfirst+22*tclk}
-.csparam tcen         = {tfirst+5*tclk+5n}
+.csparam first_edge   = {tfirst}
+.csparam period       = {tclk}
+.csparam step_pass    = {with_step}
 
 .control
 set noaskquit
-setplot const
 
 * ============================================================================
 * Sequence
 * ============================================================================
-* Pass 0 finds the toggle split at code zero, pass 1 runs the search, pass 2
-* finds the toggle split at the searched code and pass 3 at one unit further.
-* A bisection run holds four reads: a read forced to 0, the judged read A, a
-* read forced to 1 and the judged read B, so A follows Q = 0 and B Q = 1.
-* Pass 0 comes first because its first forced reads calibrate the coupling,
-* which sets the split of the search reads when search_mv is not zero.
+* One transient holds the whole sequence. It pauses 11 ns after each clock
+* edge, once Q holds the read and the split step has returned, and the next
+* read's split is set there. Each amplifier bisects its toggle split twice,
+* once after Q = 0 (A) and once after Q = 1 (B): a read whose Q is 0 takes
+* the next A step, a read whose Q is 1 the next B step, and a forced read
+* turns Q over only when one bisection is done before the other.
+* Phase 0 finds the toggle split at code zero, the search runs next, phase 1
+* finds the toggle split at the searched code, and phase 2, with with_step,
+* at one unit further.
 
-let half     = vlevel / 2
-let force    = 2
-let ratio    = vector(4) * 0 + 0.08
-let weight   = 2 ^ vector(4)
-let searched = vector(4) * 0
-let stepped  = vector(4) * 0
-let toggle_a = vector(12) * 0
-let toggle_b = vector(12) * 0
-let split1   = vector(4) * 0
-let split2   = vector(4) * 0
-let split3   = vector(4) * 0
-let split4   = vector(4) * 0
-let high1    = vector(4) * 0
-let high2    = vector(4) * 0
-let high3    = vector(4) * 0
-let high4    = vector(4) * 0
+let half      = vlevel / 2
+let force     = 2
+let pause     = 11e-9
+let ratio     = vector(4) * 0 + 0.095
+let weight    = 2 ^ vector(4)
+let searched  = vector(4) * 0
+let stepped   = vector(4) * 0
+let toggle_a  = vector(12) * 0
+let toggle_b  = vector(12) * 0
+let level     = vector(4) * 0
+let tag       = vector(4) * 0
+let asked     = vector(4) * 0
+let measured  = vector(4) * 0
+let qread     = vector(4) * 0
+let cycle     = -1
+let last_pass = 1 + step_pass
+let m0 = 0
+let m1 = 0
+let m2 = 0
+let m3 = 0
+let r0 = 0
+let r1 = 0
+let r2 = 0
+let r3 = 0
+let hold0 = 0
+let hold1 = 0
+let hold2 = 0
+let hold3 = 0
+let tmhold = 0
+let serialbit = 0
+let shiftbit = 0
+
+* first pause before the first edge, then the transient, which every later
+* pause resumes
+let t_pause = first_edge - 1e-9
+stop when time > $&t_pause
+tran 0.5n 2u
 
 let pass = 0
-while pass lt 4
+while pass le last_pass
 
   if pass eq 1
 * ============================================================================
 * Search
 * ============================================================================
-* The final code shows on TRIM in the cycle after the last decision, and is
-* then shifted out MSB first. The tester's copy is the serial one.
+* START is high at the next edge. TM reads run on that edge's next five, and
+* CEN rises before the sixth so that the 16 shift cycles make no access.
+    let search_edge = cycle + 1
     let i = 0
     while i lt 4
       let a = search_split / ratio[i]
-      alterparam r1s$&i = $&a
-      alterparam r2s$&i = $&a
-      alterparam r3s$&i = $&a
-      alterparam r4s$&i = $&a
-      alterparam r5s$&i = $&a
-      alterparam r6s$&i = $&a
+      alter vl$&i dc = $&a
       let i = i + 1
     end
-    let n = 0
-    while n lt 16
-      alterparam c$&n = 0
-      let n = n + 1
-    end
-    alterparam start = 1
-    alterparam tidle = $&tcen
-    reset
-    tran 0.5n $&tsearch
+    alter vstart dc = $&vlevel
 
+    let t_pause = first_edge + search_edge * period + pause
+    delete all
+    stop when time > $&t_pause
+    resume
+    alter vstart dc = 0
+
+    let t_pause = first_edge + (search_edge + 5) * period + 9e-9
+    delete all
+    stop when time > $&t_pause
+    resume
+    alter vcen dc = $&vlevel
+
+    let t_pause = first_edge + (search_edge + 21) * period + pause
+    delete all
+    stop when time > $&t_pause
+    resume
+
+* The final code shows on TRIM in the cycle after the last decision, and is
+* then shifted out MSB first. The tester's copy is the serial one.
+    let thold   = first_edge + (search_edge + 5) * period + 6e-9
+    let tserial = first_edge + (search_edge + 6) * period + 6e-9
     let held0 = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3)) / vlevel
     let held1 = (v(trim4) + 2 * v(trim5) + 4 * v(trim6) + 8 * v(trim7)) / vlevel
     let held2 = (v(trim8) + 2 * v(trim9) + 4 * v(trim10) + 8 * v(trim11)) / vlevel
     let held3 = (v(trim12) + 2 * v(trim13) + 4 * v(trim14) + 8 * v(trim15)) / vlevel
+    unlet hold0 hold1 hold2 hold3 tmhold
     meas tran hold0 find held0 at=$&thold
     meas tran hold1 find held1 at=$&thold
     meas tran hold2 find held2 at=$&thold
@@ -353,7 +355,8 @@ while pass lt 4
     let shifted = 0
     let j = 0
     while j lt 16
-      let sample_time = tserial + j * tperiod
+      let sample_time = tserial + j * period
+      unlet serialbit shiftbit
       meas tran serialbit find v(serial) at=$&sample_time
       meas tran shiftbit find v(shift) at=$&sample_time
       let word = 2 * word + (serialbit gt half)
@@ -371,200 +374,198 @@ while pass lt 4
     end
     echo "search_word = $&word"
 
-    set last = $curplot
-    setplot const
-    let word = {$last}.word
-    destroy $last
     let i = 0
     while i lt 4
       let searched[i] = floor(word / 16 ^ i) - 16 * floor(word / 16 ^ (i + 1))
       let i = i + 1
     end
+    let cycle = search_edge + 21
+  end
 
-    alterparam start = 0
-    alterparam tidle = 1
-    let i = 0
-    while i lt 4
-      alterparam r5s$&i = 0
-      alterparam r6s$&i = 0
-      let i = i + 1
-    end
-
-  else
 * ============================================================================
 * Toggle split by bisection
 * ============================================================================
+  let nibble = searched
+  if pass eq 0
     let nibble = vector(4) * 0
-    if pass eq 2
-      let nibble = searched
-    end
-    if pass eq 3
-      let nibble = stepped
-    end
-    let n = 0
-    while n lt 16
-      let amp = floor(n / 4)
-      let level = floor(nibble[amp] / weight[n - 4 * amp])
-      let level = level - 2 * floor(level / 2)
-      alterparam c$&n = $&level
-      let n = n + 1
+  end
+  if pass eq 2
+    let nibble = stepped
+  end
+  let n = 0
+  while n lt 16
+    let amp = floor(n / 4)
+    let bit = floor(nibble[amp] / weight[n - 4 * amp])
+    let bit = (bit - 2 * floor(bit / 2)) * vlevel
+    alter vc$&n dc = $&bit
+    let n = n + 1
+  end
+  alter vcen dc = 0
+
+  let limit = 0.024
+  let steps = 6
+  if pass eq 0
+    let limit = 0.04
+    let steps = 7
+  end
+  let low_a        = vector(4) * 0 - limit
+  let high_a       = vector(4) * 0 + limit
+  let low_b        = low_a
+  let high_b       = high_a
+  let split_low_a  = low_a
+  let split_high_a = high_a
+  let split_low_b  = low_b
+  let split_high_b = high_b
+  let count_a = vector(4) * 0
+  let count_b = vector(4) * 0
+  let zeros_a = vector(4) * 0
+  let ones_a  = vector(4) * 0
+  let zeros_b = vector(4) * 0
+  let ones_b  = vector(4) * 0
+
+* Phase 0 forces Q to 0 and then to 1, which calibrates the coupling, and the
+* other phases force it to 0 once. Once one bisection of an amplifier is done,
+* each read that leaves Q on its side costs one forced read more, so the
+* phase needs at most 3 * steps reads after the forced ones.
+  let forced_reads = 1
+  if pass eq 0
+    let forced_reads = 2
+  end
+  let reads = 0
+  let busy = 1
+  while (busy gt 0) & (reads lt forced_reads + 3 * steps)
+    if reads lt forced_reads
+      let level = vector(4) * 0 - force + 2 * force * reads
+      let tag   = vector(4) * 0
     end
     let i = 0
     while i lt 4
-      let a = -force
-      alterparam r1s$&i = $&a
-      alterparam r3s$&i = $&force
+      let a = level[i]
+      alter vl$&i dc = $&a
       let i = i + 1
     end
 
-    let limit = 0.024
-    let steps = 6
-    if pass eq 0
-      let limit = 0.04
-      let steps = 7
+    let cycle   = cycle + 1
+    let edge    = first_edge + cycle * period
+    let t_pause = edge + pause
+    delete all
+    stop when time > $&t_pause
+    resume
+
+* the split at SAE and the Q that this read left
+    let t_q = edge + pause - 0.2e-9
+    let split_now0 = v(sa0) - v(sab0)
+    let split_now1 = v(sa1) - v(sab1)
+    let split_now2 = v(sa2) - v(sab2)
+    let split_now3 = v(sa3) - v(sab3)
+    unlet m0 m1 m2 m3 r0 r1 r2 r3
+    meas tran m0 find split_now0 when v(sae)=$&half rise=1 td=$&edge
+    meas tran m1 find split_now1 when v(sae)=$&half rise=1 td=$&edge
+    meas tran m2 find split_now2 when v(sae)=$&half rise=1 td=$&edge
+    meas tran m3 find split_now3 when v(sae)=$&half rise=1 td=$&edge
+    meas tran r0 find v(q0) at=$&t_q
+    meas tran r1 find v(q1) at=$&t_q
+    meas tran r2 find v(q2) at=$&t_q
+    meas tran r3 find v(q3) at=$&t_q
+    let measured[0] = m0
+    let measured[1] = m1
+    let measured[2] = m2
+    let measured[3] = m3
+    let qread[0] = r0 gt half
+    let qread[1] = r1 gt half
+    let qread[2] = r2 gt half
+    let qread[3] = r3 gt half
+
+    if reads lt forced_reads
+      if vecmax(qread) ne reads
+        echo "Error: a forced read did not set Q"
+      end
+      if vecmin(qread) ne reads
+        echo "Error: a forced read did not set Q"
+      end
     end
-    let low_a       = vector(4) * 0 - limit
-    let high_a      = vector(4) * 0 + limit
-    let low_b       = low_a
-    let high_b      = high_a
-    let split_low_a  = low_a
-    let split_high_a = high_a
-    let split_low_b  = low_b
-    let split_high_b = high_b
-    let zeros_a = vector(4) * 0
-    let ones_a  = vector(4) * 0
-    let zeros_b = vector(4) * 0
-    let ones_b  = vector(4) * 0
-
-    let iteration = 0
-    while iteration lt steps
-      let mid_a = (low_a + high_a) / 2
-      let mid_b = (low_b + high_b) / 2
-      let i = 0
-      while i lt 4
-        let a = mid_a[i] / ratio[i]
-        let b = mid_b[i] / ratio[i]
-        alterparam r2s$&i = $&a
-        alterparam r4s$&i = $&b
-        let i = i + 1
-      end
-      reset
-      tran 0.5n 45n
-      let split_now0 = v(sa0) - v(sab0)
-      let split_now1 = v(sa1) - v(sab1)
-      let split_now2 = v(sa2) - v(sab2)
-      let split_now3 = v(sa3) - v(sab3)
-      meas tran sp1a0 find split_now0 when v(sae)=$&half rise=1
-      meas tran sp1a1 find split_now1 when v(sae)=$&half rise=1
-      meas tran sp1a2 find split_now2 when v(sae)=$&half rise=1
-      meas tran sp1a3 find split_now3 when v(sae)=$&half rise=1
-      meas tran sp2a0 find split_now0 when v(sae)=$&half rise=2
-      meas tran sp2a1 find split_now1 when v(sae)=$&half rise=2
-      meas tran sp2a2 find split_now2 when v(sae)=$&half rise=2
-      meas tran sp2a3 find split_now3 when v(sae)=$&half rise=2
-      meas tran sp3a0 find split_now0 when v(sae)=$&half rise=3
-      meas tran sp3a1 find split_now1 when v(sae)=$&half rise=3
-      meas tran sp3a2 find split_now2 when v(sae)=$&half rise=3
-      meas tran sp3a3 find split_now3 when v(sae)=$&half rise=3
-      meas tran sp4a0 find split_now0 when v(sae)=$&half rise=4
-      meas tran sp4a1 find split_now1 when v(sae)=$&half rise=4
-      meas tran sp4a2 find split_now2 when v(sae)=$&half rise=4
-      meas tran sp4a3 find split_now3 when v(sae)=$&half rise=4
-      meas tran q1a0 find v(q0) at={2n+6.5n}
-      meas tran q1a1 find v(q1) at={2n+6.5n}
-      meas tran q1a2 find v(q2) at={2n+6.5n}
-      meas tran q1a3 find v(q3) at={2n+6.5n}
-      meas tran q2a0 find v(q0) at={14n+6.5n}
-      meas tran q2a1 find v(q1) at={14n+6.5n}
-      meas tran q2a2 find v(q2) at={14n+6.5n}
-      meas tran q2a3 find v(q3) at={14n+6.5n}
-      meas tran q3a0 find v(q0) at={26n+6.5n}
-      meas tran q3a1 find v(q1) at={26n+6.5n}
-      meas tran q3a2 find v(q2) at={26n+6.5n}
-      meas tran q3a3 find v(q3) at={26n+6.5n}
-      meas tran q4a0 find v(q0) at={38n+6.5n}
-      meas tran q4a1 find v(q1) at={38n+6.5n}
-      meas tran q4a2 find v(q2) at={38n+6.5n}
-      meas tran q4a3 find v(q3) at={38n+6.5n}
-
-      set last = $curplot
-      setplot const
-      let split1[0] = {$last}.sp1a0
-      let split1[1] = {$last}.sp1a1
-      let split1[2] = {$last}.sp1a2
-      let split1[3] = {$last}.sp1a3
-      let split2[0] = {$last}.sp2a0
-      let split2[1] = {$last}.sp2a1
-      let split2[2] = {$last}.sp2a2
-      let split2[3] = {$last}.sp2a3
-      let split3[0] = {$last}.sp3a0
-      let split3[1] = {$last}.sp3a1
-      let split3[2] = {$last}.sp3a2
-      let split3[3] = {$last}.sp3a3
-      let split4[0] = {$last}.sp4a0
-      let split4[1] = {$last}.sp4a1
-      let split4[2] = {$last}.sp4a2
-      let split4[3] = {$last}.sp4a3
-      let high1[0] = {$last}.q1a0 gt half
-      let high1[1] = {$last}.q1a1 gt half
-      let high1[2] = {$last}.q1a2 gt half
-      let high1[3] = {$last}.q1a3 gt half
-      let high2[0] = {$last}.q2a0 gt half
-      let high2[1] = {$last}.q2a1 gt half
-      let high2[2] = {$last}.q2a2 gt half
-      let high2[3] = {$last}.q2a3 gt half
-      let high3[0] = {$last}.q3a0 gt half
-      let high3[1] = {$last}.q3a1 gt half
-      let high3[2] = {$last}.q3a2 gt half
-      let high3[3] = {$last}.q3a3 gt half
-      let high4[0] = {$last}.q4a0 gt half
-      let high4[1] = {$last}.q4a1 gt half
-      let high4[2] = {$last}.q4a2 gt half
-      let high4[3] = {$last}.q4a3 gt half
-      destroy $last
-
-      if (vecmax(high1) gt 0) | (vecmin(high3) lt 1)
-        echo "Error: a forced read did not set the previous Q"
-      end
-      if (pass eq 0) & (iteration eq 0)
-        let ratio = (split3 - split1) / (2 * force)
-      end
-
-      let high_a       = high2 * mid_a + (1 - high2) * high_a
-      let low_a        = high2 * low_a + (1 - high2) * mid_a
-      let split_high_a = high2 * split2 + (1 - high2) * split_high_a
-      let split_low_a  = high2 * split_low_a + (1 - high2) * split2
-      let ones_a       = ones_a + high2
-      let zeros_a      = zeros_a + 1 - high2
-      let high_b       = high4 * mid_b + (1 - high4) * high_b
-      let low_b        = high4 * low_b + (1 - high4) * mid_b
-      let split_high_b = high4 * split4 + (1 - high4) * split_high_b
-      let split_low_b  = high4 * split_low_b + (1 - high4) * split4
-      let ones_b       = ones_b + high4
-      let zeros_b      = zeros_b + 1 - high4
-      let iteration = iteration + 1
+    if (pass eq 0) & (reads eq 1)
+      let ratio = (measured - previous_split) / (2 * force)
     end
+    let previous_split = measured
+
+* the read just made, then the next one of each amplifier
+    let i = 0
+    while i lt 4
+      let high = qread[i]
+      if tag[i] eq 1
+        let count_a[i] = count_a[i] + 1
+        if high gt 0
+          let high_a[i] = asked[i]
+          let split_high_a[i] = measured[i]
+          let ones_a[i] = ones_a[i] + 1
+        else
+          let low_a[i] = asked[i]
+          let split_low_a[i] = measured[i]
+          let zeros_a[i] = zeros_a[i] + 1
+        end
+      end
+      if tag[i] eq 2
+        let count_b[i] = count_b[i] + 1
+        if high gt 0
+          let high_b[i] = asked[i]
+          let split_high_b[i] = measured[i]
+          let ones_b[i] = ones_b[i] + 1
+        else
+          let low_b[i] = asked[i]
+          let split_low_b[i] = measured[i]
+          let zeros_b[i] = zeros_b[i] + 1
+        end
+      end
+
+      let tag[i] = 0
+      let level[i] = -force
+      if high gt 0
+        let level[i] = force
+        if count_a[i] lt steps
+          let level[i] = -force
+        end
+        if count_b[i] lt steps
+          let tag[i] = 2
+          let asked[i] = (low_b[i] + high_b[i]) / 2
+          let level[i] = asked[i] / ratio[i]
+        end
+      else
+        let level[i] = -force
+        if count_b[i] lt steps
+          let level[i] = force
+        end
+        if count_a[i] lt steps
+          let tag[i] = 1
+          let asked[i] = (low_a[i] + high_a[i]) / 2
+          let level[i] = asked[i] / ratio[i]
+        end
+      end
+      let i = i + 1
+    end
+
+    let reads = reads + 1
+    let busy = (vecmin(count_a) lt steps) | (vecmin(count_b) lt steps)
+  end
 
 * A bisection that never read both values has no toggle inside its range.
-    if (vecmin(ones_a) eq 0) | (vecmin(zeros_a) eq 0) | (vecmin(ones_b) eq 0) | (vecmin(zeros_b) eq 0)
-      echo "Error: a bisection did not bracket a toggle within $&limit V"
-    end
-    let slot = 0
-    if pass gt 0
-      let slot = pass - 1
-    end
-    let i = 0
-    while i lt 4
-      let toggle_a[4 * slot + i] = (split_low_a[i] + split_high_a[i]) / 2
-      let toggle_b[4 * slot + i] = (split_low_b[i] + split_high_b[i]) / 2
-      let i = i + 1
-    end
+  if busy gt 0
+    echo "Error: a bisection did not finish within its reads"
+  end
+  if (vecmin(ones_a) eq 0) | (vecmin(zeros_a) eq 0) | (vecmin(ones_b) eq 0) | (vecmin(zeros_b) eq 0)
+    echo "Error: a bisection did not bracket a toggle within $&limit V"
+  end
+  let i = 0
+  while i lt 4
+    let toggle_a[4 * pass + i] = (split_low_a[i] + split_high_a[i]) / 2
+    let toggle_b[4 * pass + i] = (split_low_b[i] + split_high_b[i]) / 2
+    let i = i + 1
+  end
 
 * one unit further, or one back at full magnitude
-    if pass eq 2
-      let magnitude = searched - 8 * floor(searched / 8)
-      let stepped = searched + 1 - 2 * (magnitude eq 7)
-    end
+  if pass eq 1
+    let magnitude = searched - 8 * floor(searched / 8)
+    let stepped = searched + 1 - 2 * (magnitude eq 7)
   end
 
   let pass = pass + 1
@@ -581,7 +582,6 @@ while i lt 4
   let sign_bit  = floor(searched[i] / 8)
   let magnitude = searched[i] - 8 * sign_bit
   let units     = magnitude * (2 * sign_bit - 1)
-  let further   = stepped[i] - 8 * floor(stepped[i] / 8)
   let zero_code = 500 * (toggle_a[i] + toggle_b[i])
   let trimmed_a = 1000 * toggle_a[4 + i]
   let trimmed_b = 1000 * toggle_b[4 + i]
@@ -589,23 +589,28 @@ while i lt 4
   if abs(trimmed_b) gt abs(trimmed_a)
     let worst = trimmed_b
   end
-  let moved    = 500 * (toggle_a[8 + i] + toggle_b[8 + i]) - (trimmed_a + trimmed_b) / 2
-  let step_mv  = moved / ((further - magnitude) * (2 * sign_bit - 1))
   let previous = trimmed_b - trimmed_a
   let code     = searched[i]
   echo "code = $&code"
   echo "trim_units = $&units"
   echo "offset_mv = $&worst"
   echo "previous_q_shift_mv = $&previous"
-  echo "step_mv = $&step_mv"
   echo "offset_zero_code_mv = $&zero_code"
   if i eq 0
     echo "offset_untrimmed_mv = $&zero_code"
+  end
+  if step_pass gt 0
+    let further = stepped[i] - 8 * floor(stepped[i] / 8)
+    let moved   = 500 * (toggle_a[8 + i] + toggle_b[8 + i]) - (trimmed_a + trimmed_b) / 2
+    let step_mv = moved / ((further - magnitude) * (2 * sign_bit - 1))
+    echo "step_mv = $&step_mv"
   end
   let i = i + 1
 end
 let ratio_mv = 1000 * ratio
 echo "coupling_mv_per_v = $&ratio_mv"
+let cycles = cycle + 1
+echo "cycles_simulated = $&cycles"
 rusage
 quit
 .endc
