@@ -5,19 +5,22 @@
 * ============================================================================
 * Trim device, one unit
 * ============================================================================
-* The unit works through its current and against it through the channel
-* charge and capacitance that it adds to its drain, so the step falls steeply
-* with L. On the read path at ss it is 8.2 mV at 0.7 um, 6.4 mV at 0.8 um,
-* 4.5 mV at 0.9 um and 3.0 mV at 1.0 um.
-* Each unit has its own gate driver, because a shared select gate dips as the
-* tail falls and made the 4-unit bit weaker than the 1-unit bit.
+* The unit transistor is always on and only its source switch follows the
+* code. Its channel charge and capacitance then load the drain at every code,
+* so a code change moves only the current, and no charge term cancels it.
+* The old unit, switched at its gate, lost its step at ff for that reason.
+* Each switch has its own gate driver, because a shared select gate dips as
+* the tail falls.
 
 .subckt sense_bank_trim_unit D ENB S VDD VSS
-* gate driver: minimum inverter, since it carries one 0.42 x 0.9 um gate
+* switch driver: minimum inverter, it carries one minimum gate
 XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 4.5 mV a unit on the read path at ss, 1.5 V
-XM1 D   G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* unit, gate tied high: W/L about 1/85 of the input device for the step
+XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9  ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+* source switch, minimum: six times the unit's W/L, so the unit sets the
+* current, and the least channel charge to switch
+XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 .ends
 
 * ============================================================================
