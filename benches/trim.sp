@@ -9,10 +9,17 @@ gamsram trim search and sense-amplifier offset
 * Parameters
 * ============================================================================
 * tstep falls after PRE_B and EQB release (0.7 ns at ss) and well before SAE
-* (2.7 ns). tback lies in the precharge phase. ccpl gives about 190 mV of
-* split for the 2 V step of a forced read. search_mv adds a fixed split to
-* every search read. with_step = 1 adds a pass at one unit beyond the
-* searched code, which prints the trim step.
+* (2.7 ns). At ff SAE passes a tenth of VDD 1.17 ns after the clock, so a run
+* there needs tstep = 0.6n. tback lies in the precharge phase. ccpl gives
+* about 190 mV of split for the 2 V step of a forced read. search_mv adds a
+* fixed split to every search read. with_step = 1 adds a pass at one unit
+* beyond the searched code, which prints the trim step.
+* given_seed<n> and given_word<n> replace the search of the sample drawn with
+* seed given_seed<n> (printed as sample_seed) by the code word given_word<n>
+* (printed as search_word), so that a code searched under one condition is
+* read under another. Once any given_seed is set, every sample must be listed.
+* A given code skips the search and the pass at code zero, so the coupling
+* keeps its first estimate.
 .param tfirst    = 2n
 .param tclk      = 12n
 .param thigh     = 8n
@@ -22,6 +29,13 @@ gamsram trim search and sense-amplifier offset
 .param ccpl      = 4f
 .param search_mv = 0
 .param with_step = 0
+.param given_seed1=0 given_word1=0 given_seed2=0 given_word2=0
+.param given_seed3=0 given_word3=0 given_seed4=0 given_word4=0
+
+* The default truncation tolerance let a time step span the SAE edge and the
+* latch decision, which turned reads over. trtol = 1 costs about twice the
+* time points.
+.option trtol=1
 
 * ============================================================================
 * Supplies
@@ -244,6 +258,14 @@ XBT15 tpin15 0 0 vbench vbench trim15 sky130_fd_sc_hd__buf_2
 .csparam first_edge   = {tfirst}
 .csparam period       = {tclk}
 .csparam step_pass    = {with_step}
+.csparam seed1        = {given_seed1}
+.csparam seed2        = {given_seed2}
+.csparam seed3        = {given_seed3}
+.csparam seed4        = {given_seed4}
+.csparam word1        = {given_word1}
+.csparam word2        = {given_word2}
+.csparam word3        = {given_word3}
+.csparam word4        = {given_word4}
 
 .control
 set noaskquit
@@ -293,6 +315,26 @@ let tmhold = 0
 let serialbit = 0
 let shiftbit = 0
 
+* given code of this sample, -1 when it is searched
+let sample_seed = $rndseed
+let given = -1
+if seed1 eq sample_seed
+  let given = word1
+end
+if seed2 eq sample_seed
+  let given = word2
+end
+if seed3 eq sample_seed
+  let given = word3
+end
+if seed4 eq sample_seed
+  let given = word4
+end
+if (given lt 0) & ((seed1 + seed2 + seed3 + seed4) gt 0)
+  echo "Error: no code is given for seed $&sample_seed"
+end
+echo "sample_seed = $&sample_seed"
+
 * first pause before the first edge, then the transient, which every later
 * pause resumes
 let t_pause = first_edge - 1e-9
@@ -300,9 +342,22 @@ stop when time > $&t_pause
 tran 0.5n 2u
 
 let pass = 0
+if given ge 0
+  let pass = 1
+end
 while pass le last_pass
 
-  if pass eq 1
+  if (pass eq 1) & (given ge 0)
+    let word = given
+    echo "given_word = $&word"
+    let i = 0
+    while i lt 4
+      let searched[i] = floor(word / 16 ^ i) - 16 * floor(word / 16 ^ (i + 1))
+      let i = i + 1
+    end
+  end
+
+  if (pass eq 1) & (given lt 0)
 * ============================================================================
 * Search
 * ============================================================================
@@ -595,8 +650,10 @@ while i lt 4
   echo "trim_units = $&units"
   echo "offset_mv = $&worst"
   echo "previous_q_shift_mv = $&previous"
-  echo "offset_zero_code_mv = $&zero_code"
-  if i eq 0
+  if given lt 0
+    echo "offset_zero_code_mv = $&zero_code"
+  end
+  if (i eq 0) & (given lt 0)
     echo "offset_untrimmed_mv = $&zero_code"
   end
   if step_pass gt 0

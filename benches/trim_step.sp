@@ -34,6 +34,14 @@ gamsram trim step on the read path by code
 .param guess  = 0.0045
 .param window = 0.04
 .param steps  = 8
+.param tmax   = 0.5n
+
+* The default truncation tolerance let a step span the SAE edge and the latch
+* decision, so reads came out wrong (a 190 mV forced read at slow_n_cold with
+* code 7). trtol = 1 fixes it at twice the time points. tstep must end before
+* SAE: at ff SAE crosses a tenth of VDD 1.17 ns after the clock, so the step
+* is set to 0.6 ns there.
+.option trtol=1
 
 * ============================================================================
 * Supplies
@@ -227,6 +235,7 @@ XBT15 tpin15 0 0 vbench vbench trim15 sky130_fd_sc_hd__buf_2
 .csparam vlevel = {vdd}
 .csparam limit  = {window}
 .csparam count  = {steps}
+.csparam largest = {tmax}
 .csparam mid0   = {code0*guess}
 .csparam mid1   = {code1*guess}
 .csparam mid2   = {code2*guess}
@@ -299,7 +308,7 @@ while iteration lt count
     let i = i + 1
   end
   reset
-  tran 0.5n 45n
+  tran 0.5n 45n 0 $&largest
   let split_now0 = v(sa0) - v(sab0)
   let split_now1 = v(sa1) - v(sab1)
   let split_now2 = v(sa2) - v(sab2)
@@ -380,14 +389,17 @@ while iteration lt count
     let ratio = (split3 - split1) / (2 * force)
   end
 
-  let high_a       = high2 * mid_a + (1 - high2) * high_a
-  let low_a        = high2 * low_a + (1 - high2) * mid_a
+* The bounds take the measured split, not the one asked. The first run asks
+* with a guessed coupling, and a toggle between its asked and measured split
+* was otherwise never bracketed (6.6 mV wide at code 7, ss).
+  let high_a       = high2 * split2 + (1 - high2) * high_a
+  let low_a        = high2 * low_a + (1 - high2) * split2
   let split_high_a = high2 * split2 + (1 - high2) * split_high_a
   let split_low_a  = high2 * split_low_a + (1 - high2) * split2
   let ones_a       = ones_a + high2
   let zeros_a      = zeros_a + 1 - high2
-  let high_b       = high4 * mid_b + (1 - high4) * high_b
-  let low_b        = high4 * low_b + (1 - high4) * mid_b
+  let high_b       = high4 * split4 + (1 - high4) * high_b
+  let low_b        = high4 * low_b + (1 - high4) * split4
   let split_high_b = high4 * split4 + (1 - high4) * split_high_b
   let split_low_b  = high4 * split_low_b + (1 - high4) * split4
   let ones_b       = ones_b + high4
