@@ -39,6 +39,9 @@ gamsram offset referral of the sense-amplifier device groups
 .param window = 0.04
 .param steps  = 8
 
+* trtol = 1 keeps a time step from spanning the SAE edge and the decision.
+.option trtol=1
+
 * ============================================================================
 * Supplies
 * ============================================================================
@@ -198,7 +201,8 @@ CQ3     q3      0       5f
 .subckt referral_trim_unit D ENB S VDD VSS
 XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM1 D   G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6  ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 .ends
 
 .subckt referral_select MAG0 MAG1 MAG2 SIDE ENB0 ENB1 ENB2 VDD VSS
@@ -492,14 +496,16 @@ while iteration lt count
     let ratio = (split3 - split1) / (2 * force)
   end
 
-  let high_a       = high2 * mid_a + (1 - high2) * high_a
-  let low_a        = high2 * low_a + (1 - high2) * mid_a
+* bounds on the measured split, since the first run asks with a guessed
+* coupling
+  let high_a       = high2 * split2 + (1 - high2) * high_a
+  let low_a        = high2 * low_a + (1 - high2) * split2
   let split_high_a = high2 * split2 + (1 - high2) * split_high_a
   let split_low_a  = high2 * split_low_a + (1 - high2) * split2
   let ones_a       = ones_a + high2
   let zeros_a      = zeros_a + 1 - high2
-  let high_b       = high4 * mid_b + (1 - high4) * high_b
-  let low_b        = high4 * low_b + (1 - high4) * mid_b
+  let high_b       = high4 * split4 + (1 - high4) * high_b
+  let low_b        = high4 * low_b + (1 - high4) * split4
   let split_high_b = high4 * split4 + (1 - high4) * split_high_b
   let split_low_b  = high4 * split_low_b + (1 - high4) * split4
   let ones_b       = ones_b + high4

@@ -9,8 +9,8 @@ gamsram trim search and sense-amplifier offset
 * Parameters
 * ============================================================================
 * tstep falls after PRE_B and EQB release (0.7 ns at ss) and well before SAE
-* (2.7 ns). At ff SAE passes a tenth of VDD 1.17 ns after the clock, so a run
-* there needs tstep = 0.6n. tback lies in the precharge phase. ccpl gives
+* (2.7 ns). At ff SAE passes a tenth of VDD 1.17 ns after the clock, so runs
+* there and at 1.95 V need tstep = 0.6n. tback lies in the precharge phase. ccpl gives
 * about 190 mV of split for the 2 V step of a forced read. search_mv adds a
 * fixed split to every search read. with_step = 1 adds a pass at one unit
 * beyond the searched code, which prints the trim step.

@@ -40,7 +40,7 @@ gamsram trim step on the read path by code
 * decision, so reads came out wrong (a 190 mV forced read at slow_n_cold with
 * code 7). trtol = 1 fixes it at twice the time points. tstep must end before
 * SAE: at ff SAE crosses a tenth of VDD 1.17 ns after the clock, so the step
-* is set to 0.6 ns there.
+* is set to 0.6 ns there and at 1.95 V.
 .option trtol=1
 
 * ============================================================================
