@@ -16,9 +16,10 @@
 * switch driver: minimum inverter, it carries one minimum gate
 XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* unit, gate tied high: W/L about 1/85 of the input device for the step
-XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9  ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-* source switch, minimum: six times the unit's W/L, so the unit sets the
+* unit, gate tied high: W/L about 1/150 of the input device, which sets the
+* step at ss, 1.5 V, 0 C to 4.4 mV on the read path (0.9 um gave 8.7 mV)
+XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6  ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+* source switch, minimum: ten times the unit's W/L, so the unit sets the
 * current, and the least channel charge to switch
 XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 .ends

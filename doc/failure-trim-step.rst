@@ -52,3 +52,74 @@ the unit's own mismatch and on the corner, and that the bank alone does not
 predict it. The ``trim`` bench prints each amplifier's step on the read path,
 which is the step that a read sees. A later revision should find a unit whose
 step follows its current alone.
+
+4. Corner dependence of the gate-switched unit
+----------------------------------------------
+
+The unit of section 3 lost most of its step at the fast corner. With nominal
+devices, a forced 15 mV split searched at ``ff``, 1.95 V, 70 C ended at full
+scale with only 6.7 mV corrected, against 4.5 mV a unit at ``ss``. The
+selected unit adds its current to its side, but its channel forms only when it
+is selected and draws its charge from the drain node as the tail falls. That
+charge works against the current, and at ``ff`` it nearly cancels it.
+
+Three faults of the benches made the earlier read-path figures unreliable.
+The 6.7 mV above was found with the ``trim`` bench (``search_mv = 15``),
+which had the first two.
+
+- The transient ran with ngspice's default truncation tolerance and a 0.5 ns
+  largest step. A step could then span the SAE edge and the latch decision,
+  and reads came out wrong (a forced 190 mV read at ``slow_n_cold`` with code
+  7 read 0, and code +1 moved the toggle split the wrong way there). Both
+  benches now set ``trtol=1``, which agrees within 0.01 mV with a 20 ps
+  largest step at ``ss`` and costs about twice the time points.
+- The split step starts 1.2 ns after the clock. At ``ff`` SAE crosses a tenth
+  of VDD 1.17 ns after the clock, so the split was still ramping at the
+  decision. The step now starts 0.6 ns after the clock at ``ff`` and at
+  1.95 V (``--at tstep=0.6n``). The equalizer releases 0.30 ns after the
+  clock at ``ff``.
+- The bisection of ``trim_step`` kept its bounds in asked volts, and its
+  first read asks with a guessed coupling, so a toggle split between the
+  asked and the measured split of that read was never bracketed (6.6 mV wide
+  at code 7, ``ss``). The bounds now take the measured split.
+
+With these fixes the gate-switched unit (0.42/0.9) moved the toggle split by
+33.03 mV at code +7 at ``ss`` (4.7 mV a unit) and by only 12.82 mV at ``ff``
+(1.8 mV a unit). The collapse at ``ff`` is therefore real. It leaves the range
+below four untrimmed sigma (21.1 mV) there.
+
+5. Fix of the corner dependence
+-------------------------------
+
+The unit transistor now has its gate tied to VDD and is never switched. A
+minimum switch at its source, with its own minimum inverter, follows the
+code. The unit's channel and capacitance load the drain at every code, so a
+code change moves only the current. The step then follows the unit current
+against the transconductance of the input pair, and rises with supply and
+temperature instead of falling.
+
+The first length of 0.9 um gave 8.7 mV a unit at ``ss``, about twice the
+budget, so the unit is now 0.42/1.6. The table below compares the two units
+on the read path with nominal devices (``trim_step``, samples 0, all four
+amplifiers at one code), as the correction at code +7 from code 0.
+
+===============  ==========================  ==========================
+Corner           Gate-switched, 0.42/0.9     Source-switched, 0.42/1.6
+===============  ==========================  ==========================
+``ss``           33.03 mV                    33.25 mV
+``slow_n_cold``                              33.58 mV
+``fast_n_hot``                               46.28 mV
+``tt``                                       42.95 mV
+``ff``           12.82 mV                    52.09 mV
+===============  ==========================  ==========================
+
+The new unit corrects more than four untrimmed sigma (21.1 mV at ``ss``) of
+either sign at every corner. Its step is 4.4 mV at code +1 at ``ss`` and at
+most 7.4 mV a unit at ``ff``. The figures, the trimmed offset at ``ss`` and
+the drift of a trimmed offset with supply and temperature are in the offset
+trim document, section 3.
+
+Because the step now rises with supply while the input-pair threshold
+mismatch does not, a code found at 1.5 V corrects more at 1.95 V. The
+datasheet gives the residual over the supply and temperature range for a code
+searched at 1.5 V.

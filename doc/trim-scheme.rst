@@ -22,10 +22,13 @@ The device sizes are listed in the table below.
 =========  ==============  ==========  =============================================
 Device     Type            W/L (um)    Reason
 =========  ==============  ==========  =============================================
-XM1        nfet_01v8       0.42/0.9    unit, W/L about 1/85 of the input device
-XM2        nfet_01v8       0.42/0.15   source switch, six times the unit's W/L
+XM1        nfet_01v8       0.42/1.6    unit, W/L about 1/150 of the input device
+XM2        nfet_01v8       0.42/0.15   source switch, ten times the unit's W/L
 XP1, XN1   pfet, nfet      0.84, 0.42  switch driver, one minimum gate of load
 =========  ==============  ==========  =============================================
+
+The unit length sets the step at ``ss``, 1.5 V, 0 C to 4.4 mV. The first
+length of 0.9 um gave 8.7 mV there, about twice the budget (section 3.2).
 
 The number of devices on the TRIM path is unchanged (one inverter a unit,
 one NAND2 a bit and side), so the standby leakage of the select logic is the
@@ -38,8 +41,8 @@ and the gate of every unit sit at VDD while SAE is low.
 The first unit was switched at its gate. A selected unit added its current
 to its side, and it also drew its channel charge from the drain node as the
 tail fell, which works against the current. The step was the difference of
-the two, so it fell steeply with the unit length and nearly vanished at
-``ff``.
+the two, so it fell steeply with the unit length, and at ``ff`` it was only
+1.8 mV a unit against 4.7 mV at ``ss`` (``trim_step``, code +7).
 
 With the gate tied high, a deselected unit still loads its drain node with
 its gate capacitance and its floating source node, and the code only decides
@@ -52,4 +55,220 @@ Section 3 gives the figures.
 3. Figures
 ----------
 
-TBD
+Every figure in this section comes from the schematic, simulated with
+``signoff sim signoff/gamsram.toml`` on one thread per run. The toggle split is
+the split between SA and SAB at which a read changes its result. It is taken
+as SAE passes a tenth of VDD in the ``trim_step`` bench and half of VDD in the
+``trim`` bench, and it is the mean of the toggle splits after a read of 0 and
+after a read of 1. It is positive when SA must lie above SAB for a read of 1.
+A positive code has the sign bit set and moves the toggle split up.
+
+3.1 Step and range by corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the toggle split of the ``trim_step`` bench with
+nominal devices and all four amplifiers at the same code. Each entry is one
+run of the command below, with K the code and C the corner. At ``ff`` the run
+adds ``--at tstep=0.6n`` (section 3.5). The bisection resolves 0.3 mV, and
+0.76 mV at ``ff`` with codes of 7.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml trim_step --corner C --samples 0 --seed 1 -j 1
+       --at code0=K --at code1=K --at code2=K --at code3=K
+
+===============  ======  ======  ======  =======  =======  =======
+Corner           Code 0  +1      +2      +4       +7       -7
+===============  ======  ======  ======  =======  =======  =======
+``ss``           -0.15   4.26    8.95    18.26    33.10    -33.47
+``slow_n_cold``  -0.15                            33.43    -33.43
+``fast_n_hot``   0.00                             46.28    -46.30
+``tt``           0.00                             42.95    -42.95
+``ff``           0.00                             52.09    -52.10
+===============  ======  ======  ======  =======  =======  =======
+
+All figures are in mV. At ``ss`` codes +1, +2, +4 and +7 move the toggle
+split by 4.41, 9.10, 18.41 and 33.25 mV, which is 4.41, 4.55, 4.60 and 4.75 mV
+a unit, so the weights are binary within 8 %.
+
+The next table gives the step a unit, taken as the toggle split at +7 less
+that at -7 over 14 units, and the correction at full scale of each sign from
+code 0. The range is held against four times the untrimmed sigma. The sigma
+is 5.28 mV at ``ss`` (``trim`` bench, section 3.3) and 6.07 mV at ``ff``
+(``trim_step`` bench at code 0, 4 samples, seed 1, 16 amplifiers, command
+below). The other three corners were not sampled, and are held against the
+larger of the two.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml trim_step --corner ff --samples 4 --seed 1 -j 1
+       --at tstep=0.6n
+
+===============  ===========  ==============  ==============  ==============  ====
+Corner           Step (mV)    At +7 (mV)      At -7 (mV)      4 sigma (mV)    Met
+===============  ===========  ==============  ==============  ==============  ====
+``ss``           4.75         33.25           -33.32          21.1            yes
+``slow_n_cold``  4.78         33.58           -33.28          24.3            yes
+``fast_n_hot``   6.61         46.28           -46.30          24.3            yes
+``tt``           6.14         42.95           -42.95          24.3            yes
+``ff``           7.44         52.09           -52.10          24.3            yes
+===============  ===========  ==============  ==============  ==============  ====
+
+The step rises with supply and temperature, as the unit current does against
+the transconductance of the input pair. It is 4.4 to 4.8 mV where the code is
+searched (``ss``, 1.5 V) and at most 7.4 mV at ``ff``, 1.95 V, 70 C.
+
+3.2 Unit length
+~~~~~~~~~~~~~~~
+
+The unit length was chosen at ``ss`` with the same bench and command. The
+table gives the toggle split in mV. The code 0 figure of 0.9 um and 1.5 um is
+taken from 1.6 um, since the deselected units barely load the drain nodes
+(1.6 um and 1.8 um both gave -0.15 mV).
+
+=========  ======  ======  ======  ==========================
+XM1 (um)   Code 0  +1      +7      Step at +1 (mV)
+=========  ======  ======  ======  ==========================
+0.42/0.9           8.53            8.7
+0.42/1.5           4.90    36.35   5.1 (5.2 a unit at +7)
+0.42/1.6   -0.15   4.26    33.10   4.4 (4.8 a unit at +7)
+0.42/1.8   -0.15   3.31            3.5
+=========  ======  ======  ======  ==========================
+
+3.3 Trimmed offset at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the ``trim`` bench at ``ss``, 1.5 V, 0 C, on 4 mismatch
+samples, from the command below. The search runs through the trim logic in
+trim mode, and each offset is found afterwards by bisection in read mode. The
+trimmed offset is the worse of the toggle splits after a read of 0 and after
+a read of 1.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml trim --corner ss --samples 4 --seed 1 -j 2
+
+======  =========  ====  ===============  ==============
+Seed    Amplifier  Code  Untrimmed (mV)   Trimmed (mV)
+======  =========  ====  ===============  ==============
+10001   0          0     0.27             0.34
+10001   1          8     -1.37            -1.70
+10001   2          8     -3.01            -2.81
+10001   3          8     -2.80            -2.63
+10002   0          2     10.85            3.19
+10002   1          0     3.47             3.28
+10002   2          8     -3.57            -4.14
+10002   3          10    -8.34            -0.92
+10003   0          0     1.15             1.46
+10003   1          8     -0.55            -0.63
+10003   2          0     0.96             1.02
+10003   3          8     -0.79            -1.11
+10004   0          1     5.77             0.97
+10004   1          9     -7.00            -3.08
+10004   2          10    -10.52           -3.52
+10004   3          0     1.63             1.82
+======  =========  ====  ===============  ==============
+
+Every trimmed offset lies within -4.14 to +3.28 mV, inside the +-8 mV of the
+specification on these 4 samples. The 16 untrimmed offsets have a mean of
+-0.87 mV and a sigma of 5.28 mV (sample standard deviation), which is the
+``ss`` sigma of section 3.1. The ``offset_untrimmed`` row of the same run takes
+amplifier 0 alone and printed 4.87 mV over its 4 samples. Codes 8 and 0 both
+select no unit, and the sign bit is 8. A sample took 330 to 375 s.
+
+3.4 Drift of a trimmed offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code is searched once at 1.5 V and then held on the pins while the
+supply and temperature move. This was simulated at ``tt`` on 3 mismatch
+samples (seed 1, sample seeds 10001 to 10003) with the ``trim`` bench. The
+first run searches at 1.5 V, 27 C and prints each sample's code word. The
+other runs read the same samples with those words given in place of the
+search, at 1.5 and 1.95 V and at 0, 27 and 70 C. The runs at 1.95 V start
+the split step at 0.6 ns (section 3.5). The commands were as follows.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml trim --corner tt --samples 3 --seed 1 -j 1
+       --at vdd=1.5
+   signoff sim signoff/gamsram.toml trim --corner tt --samples 3 --seed 1 -j 1
+       --at vdd=1.5 --at temp=0,70 GIVEN
+   signoff sim signoff/gamsram.toml trim --corner tt --samples 3 --seed 1 -j 2
+       --at vdd=1.95 --at temp=0,27,70 --at tstep=0.6n GIVEN
+
+   GIVEN = --at given_seed1=10001 --at given_word1=34944
+           --at given_seed2=10002 --at given_word2=38914
+           --at given_seed3=10003 --at given_word3=34816
+
+The table gives the offset at code zero at 1.5 V, 27 C, and the trimmed
+offset under each condition, all in mV. The code is the 4-bit word with the
+sign bit as 8.
+
+=====  ===  ====  =========  ======  ======  ======  ======  ======  ======
+                  Untrimmed  1.5 V                   1.95 V
+-----  ---  ----  ---------  ----------------------  ----------------------
+Seed   Amp  Code  27 C       0 C     27 C    70 C    0 C     27 C    70 C
+=====  ===  ====  =========  ======  ======  ======  ======  ======  ======
+10001  0    0     0.91       0.35    1.09    1.07    1.08    1.16    1.13
+10001  1    8     -2.03      -1.75   -2.49   -2.57   -3.53   -3.42   -3.39
+10001  2    8     -2.97      -2.86   -2.78   -2.78   -2.87   -2.86   -2.84
+10001  3    8     -2.87      -2.71   -2.70   -2.79   -3.66   -3.67   -3.60
+10002  0    2     10.85      -0.57   0.93    1.68    0.96    1.72    2.46
+10002  1    0     2.86       3.34    2.59    2.51    3.28    3.24    3.21
+10002  2    8     -2.30      -3.47   -2.61   -1.85   -1.91   -1.89   -1.08
+10002  3    9     -8.40      -2.53   -2.53   -3.24   -3.29   -3.98   -3.99
+10003  0    0     1.91       1.63    2.29    2.36    2.44    2.41    2.42
+10003  1    0     0.02       0.10    0.09    0.85    0.92    0.90    0.90
+10003  2    8     -0.36      0.21    -0.55   -1.34   -1.41   -1.40   -2.18
+10003  3    8     -2.71      -1.96   -2.65   -3.44   -3.56   -4.28   -5.09
+=====  ===  ====  =========  ======  ======  ======  ======  ======  ======
+
+Every trimmed offset stays within -5.09 to +3.34 mV over 1.5 to 1.95 V and
+0 to 70 C, against -3.47 to +3.34 mV at 1.5 V alone. The largest move from
+the search condition is 2.44 mV (seed 10003, amplifier 3, 1.95 V, 70 C),
+and it is an amplifier with no unit selected, so it is the drift of the
+untrimmed offset itself. Only two of the twelve amplifiers needed units, with
+magnitudes 2 and 1, so these samples do not exercise large codes. For a
+large code the move grows with the step, which at ``tt`` is 5.91 mV a unit
+at 1.5 V and 6.25 mV at 1.95 V (``trim_step``, codes +-7, 27 C). A code of
+7 would then move by about 2.4 mV more from 1.5 to 1.95 V, less whatever
+the untrimmed offset moves the same way.
+
+3.5 Bench settings
+~~~~~~~~~~~~~~~~~~
+
+Both trim benches set ``trtol=1``. With the default truncation tolerance a
+time step could span the SAE edge and the latch decision, and reads came out
+wrong. With ``trtol=1`` the toggle split at ``ss``, code +1, was 8.533 mV
+against 8.529 mV with a 20 ps largest step (0.42/0.9 unit), at about twice
+the time points of the default. A ``trim_step`` run took 100 to 160 s.
+
+The split step of both benches starts at ``tstep`` after the clock, 1.2 ns
+by default. At ``ff`` SAE passes a tenth of VDD 1.17 ns after the clock, and
+the input equalizer releases at 0.30 ns, so runs there use
+``--at tstep=0.6n``. At ``tt`` SAE passes a tenth of VDD 1.46 ns after the
+clock, after the step has settled. At ``tt``, 1.95 V it comes early
+enough to catch the step. There the default gave a 1.7 mV bracket and 5.58 mV
+a unit at code +-7, against 0.33 mV and 6.25 mV with ``--at tstep=0.6n``, so
+every run at 1.95 V uses 0.6 ns.
+
+3.6 Trim conditions for the datasheet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet gives the trim conditions in the table below. The residual is
+the simulated range of section 3.4, which covers 3 samples at ``tt`` only.
+
+==========================================  =====================================
+Condition                                   Value
+==========================================  =====================================
+Supply during the search                    1.5 V
+Temperature during the search               27 C
+Trimmed offset at 1.5 V, 0 C (``ss``)       -4.2 to +3.3 mV (4 samples)
+Residual over 1.5 to 1.95 V, 0 to 70 C      -5.1 to +3.4 mV (``tt``, 3 samples)
+Step a unit at 1.5 V                        4.4 to 4.8 mV (``ss``), 5.9 mV (``tt``)
+Step a unit at 1.95 V                       6.25 mV (``tt``), 7.4 mV (``ff``, 70 C)
+==========================================  =====================================
+
+A search at another temperature was not simulated. In section 3.4 the
+residual moves by at most 2.25 mV between 0 and 70 C at a fixed supply, and
+by at most 1.78 mV between 1.5 and 1.95 V at a fixed temperature.
