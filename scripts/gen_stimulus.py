@@ -161,6 +161,18 @@ def array_conditions(name, what, value):
     return "\n".join(text) + "\n"
 
 
+def output_latch_conditions(word):
+    # A NOR latch with both inputs low has a symmetric operating point, and
+    # the solver found it at tt, 1.8 V: Q at mid-rail drew 172 uA through
+    # the Q drivers. Each latch is therefore started in the state of a read.
+    text = []
+    for bit in range(4):
+        one = (word >> bit) & 1
+        text.append(f".ic v(xdut.xsense.xa{bit}.ql)={'{vdd}' if one else '0'} "
+                    f"v(xdut.xsense.xa{bit}.qb)={'0' if one else '{vdd}'}")
+    return "\n".join(text) + "\n"
+
+
 def storage_saves():
     text = [HEADER.format(name="standby_save.spice", what="storage nodes kept by the standby bench")]
     text.append(".save i(vmacro) v(vdd)")
@@ -181,7 +193,8 @@ def main():
         (folder / f"{name}.spice").write_text(stimulus(name, operations))
         (folder / f"{name}.expect").write_text(expectation(name, operations))
     (folder / "standby_ic.spice").write_text(
-        array_conditions("standby_ic.spice", "checkerboard held in the array", lambda r, c: (r + c) % 2))
+        array_conditions("standby_ic.spice", "checkerboard held in the array, Q at 0x5",
+                         lambda r, c: (r + c) % 2) + output_latch_conditions(0x5))
     (folder / "standby_save.spice").write_text(storage_saves())
     (folder / "array_zero_ic.spice").write_text(
         array_conditions("array_zero_ic.spice", "every cell holding zero", lambda r, c: 0))
