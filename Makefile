@@ -9,10 +9,11 @@ PYTHON  ?= python3
 
 NETLISTS := netlist/array.spice netlist/gamsram.spice netlist/gamsram_probe.spice
 STIMULUS := $(addprefix benches/stimulus/,pattern.spice pattern.expect checkerboard.spice \
-              checkerboard.expect energy.spice energy.expect standby_ic.spice standby_save.spice array_zero_ic.spice)
+              checkerboard.expect energy.spice energy.expect trim_mode.spice trim_mode.expect standby_ic.spice \
+              standby_save.spice array_zero_ic.spice)
 
 .PHONY: all netlists stimulus cosim test unit signoff pending clean \
-        bitcell trim pattern checkerboard standby energy trim_direction inverter
+        bitcell trim pattern checkerboard standby energy trim_direction inverter trim_mode
 
 all: netlists stimulus cosim
 
@@ -42,7 +43,7 @@ build/trim_controller.so: rtl/trim_controller.sv
 # Benches, one corner while designing
 # ============================================================================
 
-bitcell trim pattern checkerboard standby energy trim_direction inverter: all
+bitcell trim pattern checkerboard standby energy trim_direction inverter trim_mode: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/sim/$@
 
 # ============================================================================

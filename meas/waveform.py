@@ -91,7 +91,7 @@ def read_schedule(path):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 6 or fields[2] not in ("N", "R", "W"):
+        if len(fields) != 6 or fields[2] not in ("N", "R", "T", "W"):
             raise MeasurementError(f"{path}:{number}: garbled line")
         try:
             schedule.append((int(fields[0]), float(fields[1]), fields[2], int(fields[3]),

@@ -28,7 +28,8 @@ HEADER = """\
 # Sequences
 # ============================================================================
 # An operation is (kind, address, value, timed): kind "N" idles with CEN high,
-# "W" writes value, "R" reads and expects value.
+# "W" writes value, "R" reads and expects value, "T" is a trim-mode access
+# (value unused).
 
 def checker_value(row, position):
     return 0xF if (row + position) % 2 else 0x0
@@ -83,6 +84,30 @@ def energy_sequence():
     return operations
 
 
+# Each amplifier's group holds both values among the four words, and the
+# rows 3, 6, 9 and 12 give every row-address bit both values.
+TRIM_WORDS = [(3 * MUX + 0, 0x5), (6 * MUX + 1, 0xA), (9 * MUX + 2, 0x3), (12 * MUX + 3, 0xC)]
+TRIM_OTHERS = [0 * MUX + 3, 5 * MUX + 2, 10 * MUX + 1, 15 * MUX + 0]
+
+
+def trim_mode_sequence():
+    operations = [("N", 0, 0, False)]
+    for address, value in TRIM_WORDS:
+        operations.append(("W", address, value, False))
+
+    # a read before each group of trim-mode accesses sets Q to a known word
+    operations.append(("R", *TRIM_WORDS[1], False))
+    for address, _ in TRIM_WORDS:
+        operations.append(("T", address, 0, False))
+    operations.append(("R", *TRIM_WORDS[2], True))
+    for address in TRIM_OTHERS:
+        operations.append(("T", address, 0, False))
+
+    for address, value in TRIM_WORDS:
+        operations.append(("R", address, value, True))
+    return operations
+
+
 # ============================================================================
 # Writers
 # ============================================================================
@@ -124,9 +149,11 @@ def source_line(name, node, points):
 def stimulus(name, operations):
     cycles = len(operations)
     pins = {
-        "CEN": [0 if kind in "RW" else 1 for kind, _, _, _ in operations],
+        "CEN": [0 if kind in "RWT" else 1 for kind, _, _, _ in operations],
         "WEN": [0 if kind == "W" else 1 for kind, _, _, _ in operations],
     }
+    if any(kind == "T" for kind, _, _, _ in operations):
+        pins["TM"] = [1 if kind == "T" else 0 for kind, _, _, _ in operations]
     for bit in range(6):
         pins[f"A{bit}"] = [(address >> bit) & 1 for _, address, _, _ in operations]
     for bit in range(BITS):
@@ -177,7 +204,7 @@ def main():
     folder = pathlib.Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     for name, operations in (("pattern", pattern_sequence()), ("checkerboard", checkerboard_sequence()),
-                             ("energy", energy_sequence())):
+                             ("energy", energy_sequence()), ("trim_mode", trim_mode_sequence())):
         (folder / f"{name}.spice").write_text(stimulus(name, operations))
         (folder / f"{name}.expect").write_text(expectation(name, operations))
     (folder / "standby_ic.spice").write_text(

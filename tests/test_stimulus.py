@@ -108,6 +108,26 @@ def test_pattern_uses_each_position_four_times():
     assert [sum(1 for _, p in visits if p == k) for k in range(4)] == [4, 4, 4, 4]
 
 
+def test_trim_mode_sequence_covers_rows_and_positions():
+    operations = stimulus.trim_mode_sequence()
+    accesses = [address for kind, address, _, _ in operations if kind == "T"]
+    assert sorted({address % 4 for address in accesses}) == [0, 1, 2, 3]
+    assert len({address // 4 for address in accesses}) == len(accesses)
+    words = [value for kind, _, value, _ in operations if kind == "W"]
+    for bit in range(4):
+        assert {(value >> bit) & 1 for value in words} == {0, 1}
+
+
+def test_trim_mode_reads_back_every_word_after_the_accesses():
+    operations = stimulus.trim_mode_sequence()
+    last_access = max(k for k, (kind, *_) in enumerate(operations) if kind == "T")
+    written = {(address, value) for kind, address, value, _ in operations if kind == "W"}
+    read = {(address, value) for kind, address, value, timed in operations[last_access:]
+            if kind == "R" and timed}
+    assert read == written
+    assert read_errors(operations, timed_only=False) == 0
+
+
 # ============================================================================
 # Generated files
 # ============================================================================

@@ -1,0 +1,35 @@
+.. ----------------------------------------------------------------------------
+.. failure-trim-mode-steps.rst    amplifier decisions lost to the time step
+.. ----------------------------------------------------------------------------
+
+Amplifier decisions lost to the time step
+=========================================
+
+1. Failure
+----------
+
+The first run of the ``trim_mode`` bench (``tt``, 1.8 V, samples 0) gave
+``sign_errors = 3``. Amplifier 2 carries a full-scale code on the SA side
+and must answer 1 in trim mode, and amplifier 3 a full-scale code on the SAB
+side and must answer 0. In the first trim-mode access after each read, both
+kept the value of that read. The accesses that followed another trim-mode
+access were all correct.
+
+2. Cause
+--------
+
+The deck ran with the default transient tolerances and a 0.5 ns print step.
+ngspice took the amplifier's decision in two steps of about 0.15 ns. In the
+failing access, OUTN of amplifier 2 led OUTP by 90 mV at the first step, as
+the trim requires, and OUTP had fallen to 0.72 V at the next, so the latch
+resolved the other way. The error depends on the step history, which is why
+only the accesses after a read failed. A read is decided on a split of
+several hundred millivolts and is not affected.
+
+3. Fix
+------
+
+The ``trim_mode`` deck sets ``trtol=1``. A run over the first nine cycles at
+``tt`` then gave the expected answer in every trim-mode access, as did a run
+with a 50 ps maximum step, which cost 8 % more CPU. The ``trim`` bench also
+resolves millivolt splits at the default tolerances and was not rerun here.
