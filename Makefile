@@ -7,14 +7,17 @@ CORNER  ?= tt
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
+# klayout.db is not in every Python, so the layout uses PYTHON_EXE
+PYTHON_EXE ?= python3
+
 NETLISTS := netlist/array.spice netlist/gamsram.spice netlist/gamsram_probe.spice
 STIMULUS := $(addprefix benches/stimulus/,pattern.spice pattern.expect checkerboard.spice \
               checkerboard.expect energy.spice energy.expect standby_ic.spice standby_save.spice array_zero_ic.spice)
 
-.PHONY: all netlists stimulus cosim test unit signoff pending clean \
+.PHONY: all netlists stimulus cosim layout layout-png test unit signoff pending clean \
         bitcell trim pattern checkerboard standby energy trim_direction inverter
 
-all: netlists stimulus cosim
+all: netlists stimulus cosim layout
 
 # ============================================================================
 # Build
@@ -37,6 +40,17 @@ build/trim_controller.so: rtl/trim_controller.sv
 	mkdir -p build
 	cp rtl/trim_controller.sv build/trim_controller.v
 	cd build && ngspice vlnggen trim_controller.v
+
+layout: build/gds/sense_bank.gds
+
+build/gds/sense_bank.gds: scripts/draw_sense_bank.py
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { \
+	  echo "layout: '$(PYTHON_EXE)' cannot import klayout.db; set PYTHON_EXE to a Python that has it" >&2; \
+	  exit 1; }
+	$(PYTHON_EXE) scripts/draw_sense_bank.py --out $@
+
+layout-png: build/gds/sense_bank.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/sense_bank_layout.png
 
 # ============================================================================
 # Benches, one corner while designing
