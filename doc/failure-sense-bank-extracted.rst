@@ -1,0 +1,75 @@
+.. ----------------------------------------------------------------------------
+.. failure-sense-bank-extracted.rst    drawn sense bank offset and delay
+.. ----------------------------------------------------------------------------
+
+Drawn sense bank: offset and sense delay
+========================================
+
+1. Failure
+----------
+
+The first extraction of the drawn ``sense_bank`` matched its schematic in
+LVS but decided every 50 mV read as Q = 1. In the ``sense`` bench at ``tt``
+the reads that should give Q = 0 found no Q edge at 50 mV and also failed at
+100 mV. They passed at 200 mV, so the systematic offset was between 100 and
+200 mV.
+
+Once the offset was mended, the sense delay on the extraction stayed far above
+the 1.4 ns limit. The committed drawing gives 1.72 to 2.19 ns at ``ss``,
+against 0.74 to 0.94 ns for the schematic.
+
+2. Cause
+--------
+
+The offset came from one-sided coupling in the routing. The SA spine ran
+beside the SAE spine, which gave 1.6 fF from SAE to SA against 0.1 fF to SAB.
+The OUTN track ran beside TAIL, which falls hard when SAE rises, while the
+OUTP track ran beside VSS. Both push the latch towards Q = 1 at every read.
+
+The delay comes from the wiring of the drawn bank, 1174 fF over the four
+amplifiers. The schematic has minimum NOR latch gates and minimum output
+inverters, so it leaves little margin for wire load. The largest loads of
+amplifier 0 on the extraction are TAIL with 51 fF, XP and XN with 30 fF each,
+OUTN and OUTP with 16 fF each, and QB with 8 fF. SAE carries 49 fF for the
+whole bank. Each of these groups costs 0.2 to 0.4 ns at ``ss``, and none
+dominates.
+
+The table lists the delays at ``ss`` with the wiring capacitors of one group
+of nets removed, or all of them scaled. These were ngspice runs of the
+``ss`` deck of ``signoff run signoff/sense_bank.toml``, made outside
+signoff on edited copies of its extracted netlist. They were not signoff
+runs.
+
+================================================ ======================
+Extracted netlist                                Delay at ``ss`` (ns)
+================================================ ======================
+as extracted                                     1.72 to 2.19
+SAE wiring removed                               1.48 to 1.89
+SETQ, RSTQ, QL, QB and Q wiring removed          1.50 to 1.58
+XP and XN wiring removed                         1.43 to 1.94
+TAIL wiring removed                              1.43 to 1.97
+OUTN and OUTP wiring removed                     1.33 to 1.90
+all wiring at 50 %                               1.24 to 1.59
+all wiring at 30 %                               1.05 to 1.35
+latch and output inverters twice as wide         1.49 to 1.94
+================================================ ======================
+
+The limit is met only with about 30 % of the present wiring. Widening the
+latch alone does not meet it.
+
+3. Fix
+------
+
+The offset was fixed in ``scripts/draw_sense_bank.py``. The signal spines
+now stand on the amplifier's axis, with TAIL on the axis and each right spine
+the mirror of its left one. Every channel orders its tracks as a mirror image
+about TAIL, with a supply or a quiet net at each end. The reads then decide
+both ways at 50 mV at every corner.
+
+The delay is not fixed, and ``sense_bank:spec:sense_delay`` stays in
+``signoff/pending``. The drawing routes every net through metal-2 columns
+and metal-3 channel tracks, which is simple to check but costs several times
+the wire load of a compact layout. Meeting the limit needs a core and SR
+latch drawn with local li1 and metal-1 wiring, at about a third of the
+present load on each group above. A stronger latch in the schematic would
+add margin but does not meet the limit on its own.
