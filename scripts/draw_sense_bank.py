@@ -4,10 +4,11 @@
 # ----------------------------------------------------------------------------
 """Draws sense_bank on the SKY130 GDS layers and writes its GDS.
 
-In the device rows the gates face the routing channel of the row, and the
-sources and drains face away from it. Each net of a slot has one metal-2
-column to a metal-3 track in the channel, and metal-4 spines join the tracks
-of a net in different rows. Lengths are in nm.
+The amplifier core is placed by hand around the input pair. The trim units
+stand in one row under it, and the tail and the two drain nets run on
+metal-1 lines between that row and the pair. The select gates and the SR
+latch are slot rows, where each net of a slot has one metal-2 column to a
+metal-3 track in the row's channel. Lengths are in nm.
 """
 
 import argparse
@@ -37,9 +38,9 @@ STRIP       = 340    # source or drain strip between gates
 BUS_PITCH   = 450    # metal-1 buses above and below a device
 STUB_PITCH  = 520    # metal-2 stubs in a row
 TRACK_PITCH = 660    # metal-3 tracks in a channel, wider than the rule for less coupling
-SPINE_PITCH = 860    # metal-4 spines
 SLOT_MARGIN = 400    # diffusion to the edge of its slot, clears a neighbouring n-well
-UNIT_WIDTH  = 3500   # trim unit
+UNIT_WIDTH  = 2400   # trim unit, with room for a series switch
+UNIT_GAP    = 5800   # between the two unit groups, holds the tail device under the pair
 
 
 def snap(value):
@@ -110,15 +111,18 @@ class Mos:
     """A diffusion with its gates, strips and optional body tap.
 
     strips holds one net per source or drain strip, None for an uncontacted
-    strip inside a series stack; gates holds one net per gate. The origin is
-    the left end of the slot's drawing, the bottom of the diffusion at y0.
+    strip inside a series stack; gates holds one net per gate. tied lists
+    the end gates (0 or the last) that li ties to their outer strip, as for
+    a dummy. The origin is the left end of the drawing, the bottom of the
+    diffusion at y0.
     """
 
-    def __init__(self, name, kind, w, l, strips, gates, body=None):
+    def __init__(self, name, kind, w, l, strips, gates, body=None, tied=()):
         assert len(strips) == len(gates) + 1
         self.name, self.kind, self.w, self.l = name, kind, w, l
         self.strips, self.gates, self.body = strips, gates, body
-        self.gate_nets = list(dict.fromkeys(gates))
+        self.tied = tied
+        self.gate_nets = list(dict.fromkeys(g for i, g in enumerate(gates) if i not in tied))
         self.strip_nets = list(dict.fromkeys([n for n in strips if n] + ([body] if body else [])))
         self.tap_width = 640 if body else 0
         self.width = self.tap_width + len(strips) * STRIP + len(gates) * l
@@ -177,10 +181,15 @@ class Mos:
                 x += l
 
         pad = max(l, 270)
-        for centre, net in zip(gate_x, self.gates):
+        for index, (centre, net) in enumerate(zip(gate_x, self.gates)):
             canvas.box("poly", centre - l / 2, y0 - 240, centre + l / 2, y0 + w + 130)
             canvas.box("poly", centre - pad / 2, y0 - 570, centre + pad / 2, y0 - 240)
             canvas.box("licon", centre - 85, y0 - 490, centre + 85, y0 - 320)
+            if index in self.tied:
+                outer = dx0 + STRIP // 2 if index == 0 else dx1 - STRIP // 2
+                canvas.box("li", min(outer, centre) - 85, y0 - 575, max(outer, centre) + 85, y0 - 235)
+                canvas.box("li", outer - 85, y0 - 575, outer + 85, y0 + w // 2)
+                continue
             bus = self.gate_y(y0, net)
             canvas.box("li", centre - 85, min(bus - 85, y0 - 575), centre + 85, y0 - 235)
             canvas.mcon(centre, bus)
@@ -212,9 +221,13 @@ class Mos:
 RAILS = ("VSS", "VDD")
 
 
+# slots whose columns run right to left, so that a row reads as its mirror
+REVERSED_SLOTS = {"XBPN"}
+
+
 def slot_nets(slot):
-    nets = [net for device in slot for _, net in device.buses(RAILS)]
-    return list(dict.fromkeys(nets))
+    nets = list(dict.fromkeys(net for device in slot for _, net in device.buses(RAILS)))
+    return nets[::-1] if slot[0].name in REVERSED_SLOTS else nets
 
 
 def slot_width(slot):
@@ -300,40 +313,49 @@ class Channel:
 # Trim unit
 # ============================================================================
 
+UNIT_FLIP = 5740    # the inverter half is drawn upside down about this y
+UNIT_Y    = 6480    # unit device, just above the VSS rail that taps it
+
+
+def tap_rail(canvas, net, x1, x2, y1, y2, skip=()):
+    """A tap strip under a metal-1 rail, with no mcon near the x in skip."""
+    canvas.box("tap", x1 + 200, y1, x2 - 200, y2)
+    canvas.box("li", x1 + 200, y1 + 100, x2 - 200, y2 - 100)
+    canvas.box("met1", x1, y1, x2, y2)
+    canvas.box("psdm" if net == "VSS" else "nsdm", x1, y1 - 125, x2, y2 + 125)
+    for x in range(x1 + 330, x2 - 330 - 170 + 1, 340):
+        canvas.box("licon", x, y1 + 120, x + 170, y1 + 290)
+    for x in range(x1 + 400, x2 - 400 + 1, 400):
+        if all(abs(x - other) >= 400 for other in skip):
+            canvas.mcon(x, (y1 + y2) // 2)
+
+
 def draw_trim_unit(layout):
     """One trim unit: its gate inverter and its unit device.
 
-    Pins D, ENB and S leave on metal 2 at the top edge. VSS and VDD are the
-    bottom and top metal-1 rails, which join those of the next unit.
+    VDD is the bottom rail and VSS the middle one, so that the unit device
+    above sits next to its substrate tap. ENB leaves on metal 2 at the
+    bottom edge. S and D end on metal-1 pads at the top, under the tail and
+    drain lines of the amplifier. The strip right of the unit device is kept
+    free for a switch in series with it.
     """
     canvas = Canvas(layout, "sense_bank_trim_unit")
     width = UNIT_WIDTH
 
-    # rails and their taps
+    # inverter half, upside down
+    canvas.mirror = UNIT_FLIP
     rails = {"VSS": (0, 410), "VDD": (5150, 5560)}
     for net, (y1, y2) in rails.items():
-        canvas.box("tap", 200, y1, width - 200, y2)
-        canvas.box("li", 200, y1 + 100, width - 200, y2 - 100)
-        canvas.box("met1", 0, y1, width, y2)
-        canvas.box("psdm" if net == "VSS" else "nsdm", 0, y1 - 125, width, y2 + 125)
-        for x in range(330, width - 330 - 170 + 1, 340):
-            canvas.box("licon", x, y1 + 120, x + 170, y1 + 290)
-        for x in range(400, width - 400 + 1, 400):
-            canvas.mcon(x, (y1 + y2) // 2)
-    canvas.box("nwell", 0, 3070, width, 5740)
-
-    # devices
+        tap_rail(canvas, net, 0, width, y1, y2)
+    canvas.box("nwell", 0, 3070, width, UNIT_FLIP)
     y_n, y_p = 1150, 3250
     inverter_n = Mos("XN1", "n", 420, 150, ["VSS", "G"], ["ENB"])
-    unit = Mos("XM1", "n", 420, 900, ["S", "D"], ["G"])
     inverter_p = Mos("XP1", "p", 840, 150, ["VDD", "G"], ["ENB"])
     inverter_n.draw(canvas, 300, y_n)
-    unit.draw(canvas, 1730, y_n)
     inverter_p.draw(canvas, 300, y_p)
     canvas.box("nsdm", 0, y_n - 125, width, y_n + 420 + 125)
     canvas.box("psdm", 0, y_p - 125, width, y_p + 840 + 125)
 
-    # buses, extended to the metal-2 columns
     def bus(device, y0, side, net, x1, x2):
         y = device.gate_y(y0, net) if side == "gate" else device.strip_y(y0, net)
         canvas.box("met1", x1, y - 145, x2, y + 145)
@@ -345,58 +367,85 @@ def draw_trim_unit(layout):
     g_n = bus(inverter_n, y_n, "strip", "G", 815, 1645)
     g_p = bus(inverter_p, y_p, "strip", "G", 815, 1645)
     vdd = bus(inverter_p, y_p, "strip", "VDD", 325, 2165)
-    g_unit = bus(unit, y_n, "gate", "G", 1235, 2665)
-    source = bus(unit, y_n, "strip", "S", 1755, 2685)
-    drain = bus(unit, y_n, "strip", "D", 2795, 3285)
-    top = 5740
 
-    # ENB to both inverter gates and out
+    # ENB in, supplies to the rails
     canvas.via1(400, enb_n)
     canvas.via1(400, enb_p)
-    canvas.stub(400, enb_n - 160, top)
-
-    # inverter output to the unit gate
-    for y in (g_unit, g_n, g_p):
-        canvas.via1(1440, y)
-    canvas.stub(1440, g_unit - 160, g_p + 160)
-
-    # supplies to the rails
+    canvas.stub(400, enb_n - 160, UNIT_FLIP)
     canvas.via1(920, vss)
     canvas.via1(920, 205)
     canvas.stub(920, 45, vss + 160)
     canvas.via1(1960, vdd)
     canvas.via1(1960, 5355)
     canvas.stub(1960, vdd - 160, 5515)
+    canvas.via1(1440, g_n)
+    canvas.via1(1440, g_p)
+    canvas.mirror = None
 
-    # unit source and drain out
-    canvas.via1(2480, source)
-    canvas.stub(2480, source - 160, top)
-    canvas.via1(3000, drain)
-    canvas.stub(3000, drain - 160, top)
+    # unit device, its gate from the inverter
+    unit = Mos("XM1", "n", 420, 900, ["S", "D"], ["G"])
+    contacts = unit.draw(canvas, 300, UNIT_Y)
+    canvas.box("nsdm", 0, UNIT_Y - 125, width, UNIT_Y + 420 + 125)
+    g_unit = unit.gate_y(UNIT_Y, "G")
+    canvas.box("met1", contacts[("gate", "G")][0] - 205, g_unit - 145, 1645, g_unit + 145)
+    canvas.via1(1440, g_unit)
+    canvas.stub(1440, UNIT_FLIP - g_p - 160, g_unit + 160)
 
-    pins = {"ENB": 400, "S": 2480, "D": 3000}
-    return canvas.cell, pins, top, rails
+    # source and drain pads
+    pins = {}
+    for net in ("S", "D"):
+        x, y = contacts[("strip", net)][0], unit.strip_y(UNIT_Y, net)
+        canvas.box("met1", x - 205, y - 145, x + 205, y + 145)
+        pins[net] = (x, y)
+    pins["ENB"] = (400, 0)
+    rails = {net: (UNIT_FLIP - y2, UNIT_FLIP - y1) for net, (y1, y2) in rails.items()}
+    return canvas.cell, pins, rails
+
+
+# ============================================================================
+# Placement helpers
+# ============================================================================
+
+def place(canvas, device, x0, bottom, flipped=False, rails=None):
+    """Draws a device with its diffusion bottom at the given y.
+
+    A flipped device has its strips below the diffusion and its gates above.
+    rails maps nets to the y of the line that their strips reach. Returns
+    {(side, net): (y, [x of contacts])}.
+    """
+    rails = rails or {}
+    if flipped:
+        mirror = bottom + device.w
+        canvas.mirror = mirror
+        frame = {net: mirror - y for net, y in rails.items()}
+        contacts = device.draw(canvas, x0, 0, frame)
+        canvas.mirror = None
+        convert = lambda y: mirror - y
+        base = 0
+    else:
+        frame = rails
+        contacts = device.draw(canvas, x0, bottom, frame)
+        convert = lambda y: y
+        base = bottom
+    buses = {}
+    for (side, net), xs in contacts.items():
+        y = device.gate_y(base, net) if side == "gate" else device.strip_y(base, net, frame)
+        buses[(side, net)] = (convert(y), xs)
+    return buses
+
+
+def line(canvas, layer, y, x1, x2, half=145):
+    x1, x2 = min(x1, x2), max(x1, x2)
+    if layer == "met1":
+        x1, x2 = x1 - 205, x2 + 205
+    elif x2 - x1 < 800:
+        x1, x2 = (x1 + x2) // 2 - 400, (x1 + x2) // 2 + 400
+    canvas.box(layer, x1, y - half, x2, y + half)
 
 
 # ============================================================================
 # Amplifier
 # ============================================================================
-
-def pair_fingers():
-    """Input pair XIN1 (A) and XIN2 (B), fingers in pairs ABBA BAAB.
-
-    Each pair of fingers shares its drain, and the sources are the tail.
-    A dummy finger at each end has gate, source and drain on the tail.
-    """
-    strips, gates = ["TAIL", "TAIL"], ["TAIL"]
-    for side in "ABBABAAB":
-        drain, gate = ("XP", "SA") if side == "A" else ("XN", "SAB")
-        strips += [drain, "TAIL"]
-        gates += [gate, gate]
-    strips.append("TAIL")
-    gates.append("TAIL")
-    return strips, gates
-
 
 def nand(name, a, b, y):
     return (Mos(name + "N", "n", 840, 150, [y, None, "VSS"], [a, b], body="VSS"),
@@ -404,8 +453,8 @@ def nand(name, a, b, y):
 
 
 def nor(name, a, b, y):
-    return (Mos(name + "N", "n", 420, 150, [y, "VSS", y], [a, b], body="VSS"),
-            Mos(name + "P", "p", 840, 150, ["VDD", None, y], [a, b], body="VDD"))
+    return (Mos(name + "N", "n", 840, 150, [y, "VSS", y], [a, b], body="VSS"),
+            Mos(name + "P", "p", 2520, 150, ["VDD", None, y], [a, b], body="VDD"))
 
 
 def inverter(name, a, y, wp=840, wn=420):
@@ -413,140 +462,325 @@ def inverter(name, a, y, wp=840, wn=420):
             Mos(name + "P", "p", wp, 150, ["VDD", y], [a], body="VDD"))
 
 
-def amplifier_rows():
-    """Rows of devices, bottom up, with the nets of the channel over each.
+def input_pair():
+    """XIN1 (A, drain XP) and XIN2 (B, drain XN), fingers in pairs A B B A.
 
-    Nets with many stubs or a heavy load take the lowest tracks. Around the
-    pairs the orders are mirror images about TAIL, with a supply at each
-    end, so that SA and SAB, XP and XN, OUTN and OUTP see the same
-    neighbours.
+    Each pair of fingers shares its drain, so both devices have their
+    centroid on the axis. A dummy finger at each end has gate, source and
+    drain on TAIL.
     """
-    strips, gates = pair_fingers()
-    core = [
-        (Mos("XEQ", "p", 1000, 150, ["VDD", "SA", "SAB", "VDD"], ["EQB"] * 3, body="VDD"),),
-        (Mos("XTAILA", "n", 2000, 150, ["VSS", "TAIL"], ["SAE"], body="VSS"),
-         Mos("XRS12", "p", 1000, 150, ["OUTN", "VDD", "OUTP"], ["SAE", "SAE"], body="VDD")),
-        (Mos("XLN1", "n", 2000, 300, ["XP", "OUTN", "XP"], ["OUTP", "OUTP"], body="VSS"),
-         Mos("XLP1", "p", 1500, 300, ["OUTN", "VDD", "OUTN"], ["OUTP", "OUTP"], body="VDD")),
-        (Mos("XIN", "n", 1500, 300, strips, gates, body="VSS"),
-         Mos("XRS34", "p", 1000, 150, ["XP", "VDD", "XN"], ["SAE", "SAE"], body="VDD")),
-        (Mos("XLN2", "n", 2000, 300, ["XN", "OUTP", "XN"], ["OUTN", "OUTN"], body="VSS"),
-         Mos("XLP2", "p", 1500, 300, ["OUTP", "VDD", "OUTP"], ["OUTN", "OUTN"], body="VDD")),
-        (Mos("XTAILB", "n", 2000, 150, ["TAIL", "VSS"], ["SAE"], body="VSS"),
-         Mos("XRS5", "p", 420, 150, ["TAIL", "VDD"], ["SAE"], body="VDD")),
-    ]
-    latch = [inverter("XBN", "OUTN", "SETQ"), nor("XL2", "SETQ", "QL", "QB"),
-             inverter("XQ", "QB", "Q", wp=2000, wn=1000), nor("XL1", "RSTQ", "QB", "QL"),
-             inverter("XBP", "OUTP", "RSTQ")]
-    select = [inverter("XIS", "SIGN", "SIGNB")]
-    select += [nand(f"XSELP{k}", f"MAG{k}", "SIGNB", f"ENP{k}") for k in (2, 1, 0)]
-    select += [nand(f"XSELN{k}", f"MAG{k}", "SIGN", f"ENN{k}") for k in (0, 1, 2)]
-    return [
-        ("devices", latch, ["QB", "QL", "SETQ", "RSTQ", "Q", "OUTN", "OUTP"]),
-        ("devices", core, ["SAE", "VSS", "SA", "OUTN", "XP", "TAIL", "XN", "OUTP", "SAB", "VDD",
-                           "EQB"]),
-        ("units", (["P0", "P2A", "P1A"], ["N0", "N2A", "N1A"]),
-         ["ENP0", "ENP1", "ENP2", "XP", "TAIL", "XN", "ENN0", "ENN1", "ENN2"]),
-        ("units", (["P2B", "P1B"], ["N2B", "N1B"]),
-         ["ENP1", "ENP2", "XP", "TAIL", "XN", "ENN1", "ENN2"]),
-        ("units", (["P2C", "P2D"], ["N2C", "N2D"]),
-         ["ENP2", "XP", "TAIL", "XN", "ENN2"]),
-        ("devices", select, ["SIGN", "SIGNB", "MAG0", "MAG1", "MAG2", "ENP0", "ENP1", "ENP2",
-                             "ENN0", "ENN1", "ENN2"]),
-    ]
+    strips, gates = ["TAIL", "TAIL"], ["TAIL"]
+    for side in "ABBA":
+        drain, gate = ("XP", "SA") if side == "A" else ("XN", "SAB")
+        strips += [drain, "TAIL"]
+        gates += [gate, gate]
+    strips.append("TAIL")
+    gates.append("TAIL")
+    return Mos("XIN", "n", 3000, 300, strips, gates, tied=(0, len(gates) - 1))
 
 
-# Signal spines stand on the amplifier's axis, TAIL on it and each right one
-# the mirror of the left one, so that the tracks to them stay short. The
-# supply spines stand at the edges, where the rails of the trim rows meet
-# them.
-SPINES_LEFT  = ["XP", "OUTN", "ENP0", "ENP1", "ENP2"]
-SPINES_RIGHT = ["XN", "OUTP", "ENN0", "ENN1", "ENN2"]
-SUPPLIES     = {"VDD", "VSS"}
-GLOBAL_NETS  = {"VDD", "VSS", "SAE", "EQB"}    # their first track spans the bank
+# Units from the axis outwards; the weights 4, 2 and 1 each have their
+# centroid in the middle of the group.
+UNIT_ORDER = ["2A", "1A", "2B", "0", "2C", "1B", "2D"]
+SELECT_NETS = ["SIGN", "SIGNB", "MAG0", "MAG1", "MAG2"]
+LATCH_NETS  = ["QB", "QL", "SETQ", "RSTQ", "Q"]
+SELECT_SHIFT = -300  # keeps the enable columns of the select gates clear of the unit stubs
+EDGE = 1200         # amplifier edge to the outer unit, room for the supply spines
 
 
-def draw_amplifier(layout, unit_cell, unit_pins, unit_top, unit_rails):
+class Wiring:
+    """Metal-2 verticals of the core, checked for spacing as they are drawn."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.columns = []
+
+    def vertical(self, x, y1, y2, vias=(), via2=()):
+        low, high = min(y1, y2) - 185, max(y1, y2) + 185
+        for other, a, b in self.columns:
+            if a < high + 140 and low < b + 140:
+                assert abs(other - x) >= 420, (x, other)
+        self.columns.append((x, low, high))
+        self.canvas.stub(x, low, high)
+        for y in vias:
+            self.canvas.via1(x, y)
+        for y in via2:
+            self.canvas.via2(x, y)
+
+
+def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     canvas = Canvas(layout, "sense_bank_amp")
-    rows = amplifier_rows()
-    core = max(row_width(r[1]) if r[0] == "devices" else
-               2 * max(len(r[1][0]), len(r[1][1])) * UNIT_WIDTH for r in rows)
-    width = snap(core + 2400)
+    wires = Wiring(canvas)
+    half = UNIT_GAP // 2 + len(UNIT_ORDER) * UNIT_WIDTH
+    width = 2 * (half + EDGE)
     axis = width // 2
-    spine_x = {"TAIL": axis, "VDD": 465, "VSS": width - 465}
-    for i, net in enumerate(SPINES_LEFT):
-        spine_x[net] = axis - (i + 1) * SPINE_PITCH
-    for i, net in enumerate(SPINES_RIGHT):
-        spine_x[net] = axis + (i + 1) * SPINE_PITCH
-    spine_points = {net: [] for net in spine_x}
-    tracks = {}
+    rails = []              # (net, y) of every metal-1 rail
+    mirrored = lambda x: 2 * axis - x
 
-    y = 0
-    for kind, content, nets in rows:
-        pins = []
-        if kind == "devices":
-            pins, channel, rails, top = device_row(
-                canvas, content, axis - row_width(content) // 2, y, nets)
-            for net, rail in rails.items():
-                canvas.box("met1", 0, rail - 145, width, rail + 145)
-                spine_points[net].append(rail)
-                canvas.stack(spine_x[net], rail)
-        else:
-            left, right = content
-            for side, names in ((0, left), (1, right)):
-                for k, name in enumerate(names):
-                    enb = ("ENP" if name[0] == "P" else "ENN") + name[1]
-                    nets_of = {"ENB": enb, "S": "TAIL", "D": "XP" if name[0] == "P" else "XN"}
-                    if side == 0:
-                        x0 = axis - (k + 1) * UNIT_WIDTH
-                        canvas.cell.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(x0, y)))
-                        pins += [(x0 + x, y + unit_top, y + unit_top, nets_of[p])
-                                 for p, x in unit_pins.items()]
-                    else:
-                        x0 = axis + (k + 1) * UNIT_WIDTH
-                        canvas.cell.insert(db.CellInstArray(
-                            unit_cell.cell_index(), db.Trans(db.Trans.M90, x0, y)))
-                        pins += [(x0 - x, y + unit_top, y + unit_top, nets_of[p])
-                                 for p, x in unit_pins.items()]
-            for net, (y1, y2) in unit_rails.items():
-                canvas.box("met1", 0, y + y1, width, y + y2)
-                spine_points[net].append(y + (y1 + y2) // 2)
-                canvas.stack(spine_x[net], y + (y1 + y2) // 2)
-            top = y + unit_top
-            channel = Channel(nets, top + 400)
-        assert {net for *_, net in pins} <= set(nets), nets
-        xs = sorted(x for x, *_ in pins)
-        assert all(b - a >= STUB_PITCH - 20 for a, b in zip(xs, xs[1:])), "columns too close"
-        for x, low, high, net in pins:
+    # ------------------------------------------------------------------
+    # select row and the channel of unit enables above it
+    # ------------------------------------------------------------------
+    select = [nand(f"XSELP{k}", f"MAG{k}", "SIGNB", f"ENP{k}") for k in (2, 1, 0)]
+    select += [inverter("XIS", "SIGN", "SIGNB")]
+    select += [nand(f"XSELN{k}", f"MAG{k}", "SIGN", f"ENN{k}") for k in (0, 1, 2)]
+    columns, channel, row_rails, top = device_row(
+        canvas, select, axis - row_width(select) // 2 + SELECT_SHIFT, 0, SELECT_NETS)
+    rails += list(row_rails.items())
+    enable_y = {k: top + 500 + k * TRACK_PITCH for k in range(3)}
+    enable_x = {}
+    for x, low, high, net in columns:
+        if net in channel.y:
             track = channel.y[net]
             canvas.stub(x, min(low, track - 185), max(high, track + 185))
             canvas.via2(x, track)
-        for net, ty in channel.tracks:
-            xs = [x for x, *_, n in pins if n == net and channel.y[net] == ty]
-            if net in spine_x:
-                xs.append(spine_x[net])
-                canvas.via3(spine_x[net], ty)
-                spine_points[net].append(ty)
-            x1, x2 = min(xs) - 250, max(xs) + 250
-            if x2 - x1 < 800:
-                x1, x2 = (x1 + x2) // 2 - 400, (x1 + x2) // 2 + 400
-            if net in SUPPLIES or (net in GLOBAL_NETS and net not in tracks):
-                x1, x2 = 0, width
-            canvas.box("met3", x1, ty - 165, x2, ty + 165)
-            tracks.setdefault(net, []).append((ty, x1, x2))
-        y = max(channel.top, top + 300)
+        else:
+            track = enable_y[int(net[-1])]
+            canvas.stub(x, low, track + 185)
+            canvas.via2(x, track)
+            enable_x.setdefault(net, []).append(x)
+    track_start = {}
+    for net, ty in channel.tracks:
+        xs = [x for x, *_, n in columns if n == net]
+        line(canvas, "met3", ty, min(xs) - 250, max(xs) + 250, 165)
+        track_start[net] = min(xs)
+    tracks = dict(channel.y)
 
-    for net, points in spine_points.items():
-        assert len(points) >= 2, (net, points)
+    # ------------------------------------------------------------------
+    # trim units, XP side left and its mirror image right
+    # ------------------------------------------------------------------
+    y_unit = enable_y[2] + 700
+    pin_x = {}
+    for k, name in enumerate(UNIT_ORDER):
+        x0 = axis - UNIT_GAP // 2 - (k + 1) * UNIT_WIDTH
+        canvas.cell.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(x0, y_unit)))
+        canvas.cell.insert(db.CellInstArray(unit_cell.cell_index(),
+                                            db.Trans(db.Trans.M90, mirrored(x0), y_unit)))
+        for pin, (px, _) in unit_pins.items():
+            pin_x.setdefault((pin, "P"), []).append(x0 + px)
+            pin_x.setdefault((pin, "N"), []).append(mirrored(x0 + px))
+        bit = int(name[0])
+        enable_x.setdefault(f"ENP{bit}", []).append(x0 + unit_pins["ENB"][0])
+        enable_x.setdefault(f"ENN{bit}", []).append(mirrored(x0 + unit_pins["ENB"][0]))
+        for x in (x0 + unit_pins["ENB"][0], mirrored(x0 + unit_pins["ENB"][0])):
+            canvas.stub(x, enable_y[bit] - 185, y_unit + 160)
+            canvas.via2(x, enable_y[bit])
+    for net, xs in enable_x.items():
+        line(canvas, "met3", enable_y[int(net[-1])], min(xs) - 250, max(xs) + 250, 165)
+    for net, (y1, y2) in unit_rails.items():
+        canvas.box("met1", 0, y_unit + y1, width, y_unit + y2)
+        rails.append((net, y_unit + (y1 + y2) // 2))
+
+    # tail, drain and output lines between the units and the pair
+    y_tail = y_unit + unit_pins["S"][1]
+    y_drain = y_unit + unit_pins["D"][1]
+    y_xn = y_drain + BUS_PITCH
+    y_out = y_xn + BUS_PITCH
+    y_core = y_out + 310
+    left_edge, right_edge = axis - half, axis + half
+
+    # ------------------------------------------------------------------
+    # tail device under the pair
+    # ------------------------------------------------------------------
+    tail = Mos("XTAIL", "n", 2000, 150, ["VSS", "TAIL", "VSS"], ["SAE", "SAE"], body="VSS")
+    tail_x = axis - tail.tap_width - STRIP - 150 - STRIP // 2
+    tail_bottom = y_tail - BUS_PITCH - 310 - tail.w
+    buses = place(canvas, tail, tail_x, tail_bottom, rails={"TAIL": y_tail, "VSS": y_tail - BUS_PITCH})
+    y, xs = buses[("strip", "VSS")]
+    line(canvas, "met1", y, min(xs), max(xs))
+    vss_rail = y_unit + (unit_rails["VSS"][0] + unit_rails["VSS"][1]) // 2
+    canvas.box("met1", xs[0] - 145, vss_rail, xs[0] + 145, y)
+    y_sae_tail, xs = buses[("gate", "SAE")]
+    line(canvas, "met1", y_sae_tail, min(xs), max(xs))
+    canvas.stack(axis, y_sae_tail)
+
+    # ------------------------------------------------------------------
+    # input pair and NMOS latch pair, strips down to the lines
+    # ------------------------------------------------------------------
+    pair = input_pair()
+    pair_x = axis - pair.width // 2
+    lines = {"TAIL": y_tail, "XP": y_drain, "XN": y_xn}
+    pair_buses = place(canvas, pair, pair_x, y_core, flipped=True, rails=lines)
+    latch_n1 = Mos("XLN1", "n", 2000, 300, ["XP", "OUTN", "XP"], ["OUTP", "OUTP"])
+    latch_n2 = Mos("XLN2", "n", 2000, 300, ["XN", "OUTP", "XN"], ["OUTN", "OUTN"])
+    ln1_x = pair_x - 500 - latch_n1.width
+    ln2_x = mirrored(ln1_x) - latch_n2.width
+    ln1 = place(canvas, latch_n1, ln1_x, y_core, flipped=True,
+                rails={"XP": y_drain, "OUTN": y_out})
+    ln2 = place(canvas, latch_n2, ln2_x, y_core, flipped=True,
+                rails={"XN": y_xn, "OUTP": y_out})
+    canvas.box("nsdm", ln1_x - 125, y_core - 125, ln2_x + latch_n2.width + 125, y_core + pair.w + 125)
+
+    # columns of the left half, mirrored on the right
+    x_outn, x_outp_gate = axis - 5290, axis - 5900
+    x_outp, x_outn_gate = mirrored(x_outn), mirrored(x_outp_gate)
+
+    # lines: tail across, XP left and through the pair, XN through the
+    # pair and right, where it steps down to the drain line of the units
+    unit_s = pin_x[("S", "P")] + pin_x[("S", "N")]
+    line(canvas, "met1", y_tail, min(unit_s), max(unit_s))
+    xp_x = pin_x[("D", "P")] + pair_buses[("strip", "XP")][1] + ln1[("strip", "XP")][1]
+    line(canvas, "met1", y_drain, min(xp_x), max(xp_x))
+    step = ln2_x - 250
+    xn_x = pair_buses[("strip", "XN")][1] + ln2[("strip", "XN")][1] + [step]
+    line(canvas, "met1", y_xn, min(xn_x), max(xn_x))
+    xn_units = pin_x[("D", "N")] + [step]
+    line(canvas, "met1", y_drain, min(xn_units), max(xn_units))
+    canvas.box("met1", step - 145, y_drain, step + 145, y_xn)
+    assert min(xn_units) - 205 - (max(xp_x) + 205) >= 140
+    line(canvas, "met1", y_out, x_outn, ln1[("strip", "OUTN")][1][0])
+    line(canvas, "met1", y_out, x_outp, ln2[("strip", "OUTP")][1][0])
+
+    # pair gates
+    y_sa, xs = pair_buses[("gate", "SA")]
+    x_sa, x_sab = axis - 1300, axis + 1300
+    line(canvas, "met1", y_sa, min(xs), max(xs))
+    y_sab, xs = pair_buses[("gate", "SAB")]
+    line(canvas, "met1", y_sab, min(xs), x_sab)
+    y_ln_gate, xs = ln1[("gate", "OUTP")]
+    line(canvas, "met1", y_ln_gate, x_outp_gate, max(xs))
+    y_ln_gate, xs = ln2[("gate", "OUTN")]
+    line(canvas, "met1", y_ln_gate, min(xs), x_outn_gate)
+
+    # ------------------------------------------------------------------
+    # PMOS row: latch pair, resets and equalizer, gates down
+    # ------------------------------------------------------------------
+    y_p = y_sab + BUS_PITCH + 405
+    y_sae = y_p - 405
+    y_cross_p = y_sae - 2 * TRACK_PITCH
+    y_cross_n = y_cross_p - TRACK_PITCH
+    vdd_rail = y_p + 1500 + 310 + 500
+    y_eqb = vdd_rail + 875
+    rail = {"VDD": vdd_rail}
+    pmos = [
+        # device, x of its left end
+        (Mos("XRS5", "p", 420, 150, ["VDD", "TAIL"], ["SAE"]), axis - 8900),
+        (Mos("XRS3", "p", 1000, 150, ["VDD", "XP"], ["SAE"]), axis - 7400),
+        (Mos("XLP1", "p", 1500, 300, ["OUTN", "VDD", "OUTN"], ["OUTP", "OUTP"]), ln1_x),
+        (Mos("XRS1", "p", 1000, 150, ["OUTN", "VDD"], ["SAE"]), axis - 3400),
+        (Mos("XEQ", "p", 1000, 150, ["VDD", "SA", "SAB", "VDD"], ["EQB"] * 3), axis - 905),
+        (Mos("XRS2", "p", 1000, 150, ["VDD", "OUTP"], ["SAE"]), mirrored(axis - 3400) - 830),
+        (Mos("XLP2", "p", 1500, 300, ["OUTP", "VDD", "OUTP"], ["OUTN", "OUTN"]), ln2_x),
+        (Mos("XRS4", "p", 1000, 150, ["XN", "VDD"], ["SAE"]), mirrored(axis - 7400) - 830),
+    ]
+    placed = {}
+    for device, x0 in pmos:
+        placed[device.name] = place(canvas, device, x0, y_p, rails=rail)
+    p_left, p_right = pmos[0][1], pmos[-1][1] + pmos[-1][0].width
+    canvas.box("psdm", p_left - 125, y_p - 125, p_right + 125, y_p + 1500 + 125)
+    canvas.box("nwell", p_left - 400, y_p - 180, p_right + 400, vdd_rail + 385)
+    vdd_strips = [x for buses in placed.values() for x in buses.get(("strip", "VDD"), (0, []))[1]]
+    tap_rail(canvas, "VDD", p_left - 400, p_right + 400, vdd_rail - 205, vdd_rail + 205, vdd_strips)
+    canvas.box("met1", 0, vdd_rail - 205, width, vdd_rail + 205)
+    rails.append(("VDD", vdd_rail))
+
+    # SAE to the resets, EQB to the equalizer. EQB runs above the row, away
+    # from SAE, because the two bank-wide lines side by side put 18 fF on SAE.
+    line(canvas, "met3", y_sae, 0, width, 165)
+    line(canvas, "met3", y_eqb, 0, width, 165)
+    for name in ("XRS5", "XRS3", "XRS1", "XRS2", "XRS4"):
+        y, xs = placed[name][("gate", "SAE")]
+        x = xs[0] - 400 if name in ("XRS5", "XRS3") else xs[0] + 400 if name == "XRS4" else xs[0]
+        line(canvas, "met1", y, xs[0], x)
+        canvas.via1(x, y)
+        canvas.via2(x, y)
+    y, xs = placed["XEQ"][("gate", "EQB")]
+    line(canvas, "met1", y, min(xs), max(xs))
+    wires.vertical(axis, y, y_eqb, vias=[y], via2=[y_eqb])
+    canvas.via3(axis, y_sae)
+    canvas.box("met4", axis - 165, y_sae_tail - 165, axis + 165, y_sae + 165)
+
+    # SA and SAB up to the equalizer
+    y, xs = placed["XEQ"][("strip", "SA")]
+    line(canvas, "met1", y, x_sa, max(xs))
+    wires.vertical(x_sa, y_sa, y, vias=[y_sa, y])
+    y, xs = placed["XEQ"][("strip", "SAB")]
+    line(canvas, "met1", y, min(xs), x_sab)
+    wires.vertical(x_sab, y_sab, y, vias=[y_sab, y])
+
+    # XP, XN and TAIL up to their resets
+    for name, net, y_line in (("XRS3", "XP", y_drain), ("XRS4", "XN", y_drain), ("XRS5", "TAIL", y_tail)):
+        y, xs = placed[name][("strip", net)]
+        line(canvas, "met1", y, xs[0], xs[0])
+        wires.vertical(xs[0], y_line, y, vias=[y_line, y])
+    line(canvas, "met1", y_tail, placed["XRS5"][("strip", "TAIL")][1][0], max(unit_s))
+
+    # latch pair: drains up, gates across
+    y, xs = placed["XLP1"][("strip", "OUTN")]
+    line(canvas, "met1", y, x_outn, max(xs))
+    y_rs, xs_rs = placed["XRS1"][("strip", "OUTN")]
+    line(canvas, "met1", y_rs, x_outn, xs_rs[0])
+    y_lp_gate, xs = placed["XLP1"][("gate", "OUTP")]
+    line(canvas, "met1", y_lp_gate, x_outp_gate, max(xs))
+    wires.vertical(x_outp_gate, ln1[("gate", "OUTP")][0], y_lp_gate,
+                   vias=[ln1[("gate", "OUTP")][0], y_lp_gate], via2=[y_cross_p])
+    y, xs = placed["XLP2"][("strip", "OUTP")]
+    line(canvas, "met1", y, min(xs), x_outp)
+    y_rs, xs_rs = placed["XRS2"][("strip", "OUTP")]
+    line(canvas, "met1", y_rs, xs_rs[0], x_outp)
+    y_lp_gate, xs = placed["XLP2"][("gate", "OUTN")]
+    line(canvas, "met1", y_lp_gate, min(xs), x_outn_gate)
+    wires.vertical(x_outn_gate, y_cross_n, y_lp_gate,
+                   vias=[ln2[("gate", "OUTN")][0], y_lp_gate], via2=[y_cross_n])
+    line(canvas, "met3", y_cross_n, x_outn, x_outn_gate, 165)
+    line(canvas, "met3", y_cross_p, x_outp_gate, x_outp, 165)
+
+    # ------------------------------------------------------------------
+    # SR latch and Q driver
+    # ------------------------------------------------------------------
+    latch = [inverter("XBN", "OUTN", "SETQ", wp=2520, wn=840), nor("XL2", "SETQ", "QL", "QB"),
+             inverter("XQ", "QB", "Q", wp=2000, wn=1000), nor("XL1", "RSTQ", "QB", "QL"),
+             inverter("XBP", "OUTP", "RSTQ", wp=2520, wn=840)]
+    y_latch = y_eqb + 730
+    columns, channel, row_rails, top = device_row(
+        canvas, latch, axis - row_width(latch) // 2, y_latch, LATCH_NETS)
+    rails += list(row_rails.items())
+    for x, low, high, net in columns:
+        if net in channel.y:
+            track = channel.y[net]
+            canvas.stub(x, min(low, track - 185), max(high, track + 185))
+            canvas.via2(x, track)
+        else:
+            assert x == {"OUTN": x_outn, "OUTP": x_outp}[net], (net, x)
+            canvas.stub(x, low, high)
+    for net, ty in channel.tracks:
+        xs = [x for x, *_, n in columns if n == net]
+        line(canvas, "met3", ty, min(xs) - 250, max(xs) + 250, 165)
+        track_start[net] = min(xs)
+    tracks.update(channel.y)
+    outn_top = [low for x, low, high, net in columns if net == "OUTN"][0]
+    outp_top = [low for x, low, high, net in columns if net == "OUTP"][0]
+    wires.vertical(x_outn, y_out, outn_top, vias=[y_out, placed["XLP1"][("strip", "OUTN")][0],
+                                                  placed["XRS1"][("strip", "OUTN")][0]],
+                   via2=[y_cross_n])
+    wires.vertical(x_outp, y_out, outp_top, vias=[y_out, placed["XLP2"][("strip", "OUTP")][0],
+                                                  placed["XRS2"][("strip", "OUTP")][0]],
+                   via2=[y_cross_p])
+
+    # ------------------------------------------------------------------
+    # supplies: full-width rails, spines at the edges
+    # ------------------------------------------------------------------
+    spine_x = {"VDD": 465, "VSS": width - 465}
+    points = {"VDD": [], "VSS": []}
+    for net, y in rails:
+        canvas.box("met1", 0, y - 145, width, y + 145)
+        canvas.stack(spine_x[net], y)
+        points[net].append(y)
+    for net, ys in points.items():
         x = spine_x[net]
-        canvas.box("met4", x - 165, min(points) - 165, x + 165, max(points) + 165)
+        canvas.box("met4", x - 165, min(ys) - 165, x + 165, max(ys) + 165)
 
     # port positions
-    ports = {}
-    for net in ("SA", "SAB", "MAG0", "MAG1", "MAG2", "SIGN", "Q", "SAE", "EQB", "VDD", "VSS"):
-        ty, x1, x2 = tracks[net][0]
-        ports[net] = ("met3", (x1 + 250) if net not in GLOBAL_NETS else width // 2, ty)
-    return canvas.cell, width, y, ports
+    ports = {
+        "SA": ("met2", x_sa, (y_sa + y_sab) // 2 + BUS_PITCH),
+        "SAB": ("met2", x_sab, (y_sa + y_sab) // 2 + BUS_PITCH),
+        "SAE": ("met3", axis + 2000, y_sae),
+        "EQB": ("met3", axis + 2000, y_eqb),
+        "VDD": ("met1", axis, vdd_rail),
+        "VSS": ("met1", axis, row_rails["VSS"]),
+    }
+    for net in SELECT_NETS + ["Q"]:
+        ports[net] = ("met3", track_start[net], tracks[net])
+    return canvas.cell, width, top + 145, ports
 
 
 # ============================================================================
@@ -556,8 +790,8 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_top, unit_rails):
 def draw_bank(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    unit_cell, unit_pins, unit_top, unit_rails = draw_trim_unit(layout)
-    amp, width, height, ports = draw_amplifier(layout, unit_cell, unit_pins, unit_top, unit_rails)
+    unit_cell, unit_pins, unit_rails = draw_trim_unit(layout)
+    amp, width, height, ports = draw_amplifier(layout, unit_cell, unit_pins, unit_rails)
 
     top = Canvas(layout, "sense_bank")
     for i in range(4):
