@@ -41,18 +41,28 @@ XN2 MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 .ends
 
 .subckt sense_bank_nor2 A B Y VDD VSS
-* latch gate, minimum; it drives one gate of its partner and the Q driver
-XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP2 Y   B MID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XN1 Y   A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 Y   B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* latch gate. The series pull-up sets the Q fall at ss, 1.5 V (reset, QL
+* falls, QB rises), so it is three times minimum against the drawn 5 fF on QB.
+* At twice minimum the extracted Q fall was 1.50 ns at ss.
+XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XP2 Y   B MID VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* twice minimum, to pull QL and QB down against the wider partner's gates
+XN1 Y   A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 Y   B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 .subckt sense_bank_inv A Y VDD VSS
-* minimum; the two output buffers are the same cell, so both amplifier nodes
-* see an equal load
+* minimum, the sign inverter of the trim select
 XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt sense_bank_outinv A Y VDD VSS
+* Output buffer, sized to drive the wider NOR inputs, with the pull-up three
+* times minimum for the reset edge. Both amplifier nodes carry the same cell,
+* so they see an equal load.
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 * ============================================================================
@@ -121,8 +131,8 @@ XTN2C XN ENN2 TAIL VDD VSS sense_bank_trim_unit
 XTN2D XN ENN2 TAIL VDD VSS sense_bank_trim_unit
 
 * matched output inverters keep the latch off the amplifier nodes
-XBN OUTN SETQ VDD VSS sense_bank_inv
-XBP OUTP RSTQ VDD VSS sense_bank_inv
+XBN OUTN SETQ VDD VSS sense_bank_outinv
+XBP OUTP RSTQ VDD VSS sense_bank_outinv
 
 * NOR SR latch, inputs idle low while the amplifier is reset
 XL1 RSTQ QB  QL VDD VSS sense_bank_nor2
