@@ -102,10 +102,9 @@ it says otherwise.
      - DRC and LVS cannot run in a configuration of kind models.
      - serious
      - ``sense_bank`` gets its own configuration of kind analog once drawn.
-     - ``signoff run signoff/sense_bank.toml`` runs drc, lvs and pex on the
-       drawn bank, and all three pass. The planted fault
-       ``trim_drain_open`` is caught by lvs. The ``sense_delay`` row is
-       missed on the extraction and stays pending
+     - ``signoff run signoff/sense_bank.toml`` runs drc, lvs, pex and the
+       ``sense_delay`` row on the extraction of the drawn bank, and ends
+       SIGNOFF PASS. The planted fault ``trim_drain_open`` is caught by lvs
        (``doc/layout-sense-bank.rst``).
    * - R9
      - A fault that both the model and the transistors carry cannot fail the

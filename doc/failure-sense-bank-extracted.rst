@@ -15,7 +15,7 @@ the reads that should give Q = 0 found no Q edge at 50 mV and also failed at
 200 mV.
 
 Once the offset was mended, the sense delay on the extraction stayed far above
-the 1.4 ns limit. The committed drawing gives 1.72 to 2.19 ns at ``ss``,
+the 1.4 ns limit. That drawing gave 1.72 to 2.19 ns at ``ss``,
 against 0.74 to 0.94 ns for the schematic.
 
 2. Cause
@@ -66,10 +66,23 @@ the mirror of its left one. Every channel orders its tracks as a mirror image
 about TAIL, with a supply or a quiet net at each end. The reads then decide
 both ways at 50 mV at every corner.
 
-The delay is not fixed, and ``sense_bank:spec:sense_delay`` stays in
-``signoff/pending``. The drawing routes every net through metal-2 columns
-and metal-3 channel tracks, which is simple to check but costs several times
-the wire load of a compact layout. Meeting the limit needs a core and SR
-latch drawn with local li1 and metal-1 wiring, at about a third of the
-present load on each group above. A stronger latch in the schematic would
-add margin but does not meet the limit on its own.
+The delay was fixed in two steps. First the amplifier core was redrawn
+(``doc/layout-sense-bank.rst``). The trim units now stand in one row under
+the input pair, and TAIL, XP and XN run on metal-1 lines between them, which
+the pair, the NMOS latch pair and the units reach through li1 straps. The
+metal-4 spines and the metal-3 tracks of the core are gone, and EQB was moved
+away from SAE, where the two bank-wide lines side by side had put 18 fF on
+SAE. TAIL fell from 50 to 13 fF, XP and XN from 30 to 7 to 8 fF, and OUTN and
+OUTP from 15 to 8 fF.
+
+With the new core alone, and the schematic's minimum SR latch, the
+extracted delay at ``ss`` was 1.14 to 1.50 ns with the latch at twice
+minimum, and the reads where Q falls still missed. That edge passes through
+both NOR gates and rises QB through their series pull-up, into about 6 fF of
+drawn wire and the Q driver. The NOR pull-ups and the output buffers XBN and
+XBP were therefore widened to 2.52 um, and the NOR pull-downs and buffer
+pull-downs to 0.84 um, in ``cells/sense_bank.spice``. The extracted delay
+is now 1.07 to 1.39 ns at ``ss`` and below that at the other corners, and
+``sense_bank:spec:sense_delay`` is met and off ``signoff/pending``. The
+latch nodes of the slot row (QB, QL, SETQ and RSTQ at 4 to 7 fF) were not
+redrawn, and they are what a further cut would start with.

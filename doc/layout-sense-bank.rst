@@ -11,7 +11,7 @@ Sense bank layout
 ``sense_bank`` is drawn by ``scripts/draw_sense_bank.py`` with ``klayout.db``
 on the SKY130 GDS layers, and ``make layout`` writes
 ``build/gds/sense_bank.gds``. The bank is four copies of one amplifier cell,
-``sense_bank_amp``, placed side by side, 120.40 x 78.08 um in all. Each
+``sense_bank_amp``, placed side by side, 167.20 x 41.71 um in all. Each
 amplifier holds the devices of one ``sense_bank_amp`` of the schematic, with
 its 14 trim units as instances of the subcell ``sense_bank_trim_unit``.
 
@@ -23,109 +23,159 @@ its 14 trim units as instances of the subcell ``sense_bank_trim_unit``.
 2. Floorplan
 ------------
 
-An amplifier cell is 30.10 um wide and is built in rows. The rows are listed
-below, bottom up.
+An amplifier cell is 41.80 um wide and is built in bands, listed below from
+the bottom up.
 
-===== ======================== ==============================================
-Row   Contents                 Nets in its channel
-===== ======================== ==============================================
-1     XBN, XL2, XQ, XL1, XBP   QB, QL, SETQ, RSTQ, Q, OUTN, OUTP
-2     XEQ, tail, latch pairs,  SAE, SA, OUTN, XP, TAIL, XN, OUTP, SAB, EQB,
-      input pair, resets      with VSS and VDD shields
-3     6 trim units             ENP0 to ENP2, XP, TAIL, XN, ENN0 to ENN2
-4     4 trim units             ENP1, ENP2, XP, TAIL, XN, ENN1, ENN2
-5     4 trim units             ENP2, XP, TAIL, XN, ENN2
-6     XIS and the six NAND2    SIGN, SIGNB, MAG0 to MAG2, ENP0 to ENP2,
-      select gates             ENN0 to ENN2
-===== ======================== ==============================================
+===== ========================================= ==================================
+Band  Contents                                  Wiring
+===== ========================================= ==================================
+1     XIS and the six NAND2 select gates        slot row, SIGN, SIGNB, MAG0 to
+                                                MAG2 on metal-3 tracks
+2     enable channel                            ENP0 to ENP2 left, ENN0 to ENN2
+                                                right, on metal 3
+3     7 trim units each side, tail device XTAIL TAIL and drain pads on metal 1
+      between them
+4     metal-1 lines                             TAIL, XP, XN, OUTN, OUTP
+5     input pair XIN, NMOS latch pair beside it strips down to the lines of band 4
+6     metal-3 lines                             OUTN and OUTP crossings, SAE
+7     PMOS latch pair, resets, equalizer        gates down, drains up, VDD rail
+8     EQB line, then XBN, XL2, XQ, XL1, XBP     slot row, QB, QL, SETQ, RSTQ, Q
+                                                on metal-3 tracks
+===== ========================================= ==================================
 
-In rows 1, 2 and 6 each gate of the schematic is one slot, with its NMOS under
-its PMOS and the row's channel between them. The NMOS are drawn mirrored, so
-that the gate contacts of both devices face the channel. Every device has its
-own body tap, and VSS and VDD run on metal-1 rails at the bottom and top of
-the row. In a slot every other net has one metal-2 column, which joins its
-metal-1 buses in both devices and ends on the net's metal-3 track. Metal-4
-spines on the amplifier's axis join the tracks of XP, XN, TAIL, OUTN, OUTP,
-ENP0 to ENP2 and ENN0 to ENN2 in different rows. The supply spines at the
-edges take the rails and the supply tracks.
+The core of bands 3 to 7 is placed by hand around the pair. The input pair
+and the NMOS latch pair are drawn upside down, so that their sources and
+drains reach the metal-1 lines of band 4 through short li1 straps, and the
+trim units under the lines reach the same lines from below. TAIL, XP and XN
+therefore need no via above metal 1 between the pair, the latch pair and the
+units. XP runs on one line from the left units through the pair. XN takes a
+second line through the pair and steps down to the drain line of the right
+units beside XLN2. XTAIL stands under the pair, between the two unit groups,
+and its SAE gate reaches the SAE line through a metal-4 strap on the axis.
 
-SAE, EQB, VDD and VSS have tracks that run the full width of the cell, so
-they join from one amplifier to the next. The ports are labelled in the top
-cell on metal 3 (the TRIM pins on the MAG and SIGN tracks of row 6, Q on row
-1, the others on row 2).
+The PMOS band faces the NMOS band gate to gate. Each latch drain node has one
+metal-2 column (OUTN left, OUTP right) from its line in band 4 through the
+PMOS drains to the output buffer of band 8, and one metal-3 crossing in band
+6 to the latch gates on the other side. The XP, XN and TAIL resets get short
+metal-2 columns from their lines. EQB runs above the PMOS band, away from
+SAE, because the two bank-wide metal-3 lines side by side put 18 fF on SAE.
+
+Bands 1 and 8 are slot rows. Each gate is one slot, with its NMOS under its
+PMOS and the row's channel between them. In a slot every net has one metal-2
+column, which ends on the net's metal-3 track in the channel. SAE, EQB and
+the supply rails run the full width of the cell, so they join from one
+amplifier to the next, and metal-4 spines at the cell edges take the rails.
+The ports are labelled in the top cell: SA and SAB on their metal-2 columns,
+SAE and EQB on their metal-3 lines, the TRIM pins on the MAG and SIGN tracks
+of band 1, Q on its track in band 8, and VDD and VSS on metal-1 rails.
 
 3. Matching
 -----------
 
-The input pair XIN1 and XIN2 is one diffusion of 16 fingers of 1.5/0.3 um, in
-pairs of fingers ordered ABBA BAAB, so both devices have their centroid on
-the amplifier's axis. A dummy finger at each end has gate, source and drain
-on TAIL, and LVS drops it. The NMOS latch pair, the PMOS latch pair and the
-two halves of the tail stand mirrored about the pair.
+The input pair XIN1 and XIN2 is one diffusion of 8 fingers of 3.0/0.3 um, in
+pairs of fingers ordered A B B A, so both devices have their centroid on the
+amplifier's axis. A dummy finger at each end has gate, source and drain on
+TAIL, its gate tied to the outer strip in li1, and LVS drops it. The NMOS
+latch pair and the PMOS latch pair stand mirrored about the axis, and so do
+the resets of OUTN and OUTP, of XP and XN, and the latch columns and
+crossings.
 
 The trim units of the XP side stand left of the axis and those of the XN side
-are their mirror images on the right, as listed below. The weight-4 units are
-spread over all three rows.
+are their mirror images on the right. They are listed below from the axis
+outwards. The weight-4, weight-2 and weight-1 units each have their centroid
+in the middle of the group, so a gradient along the row moves every weight
+alike.
 
-===== ==================== ====================
-Row   Left, from the axis  Right, from the axis
-===== ==================== ====================
-3     P0, P2A, P1A         N0, N2A, N1A
-4     P2B, P1B             N2B, N1B
-5     P2C, P2D             N2C, N2D
-===== ==================== ====================
-
-The spines and the track orders are mirror images about TAIL, so that SA and
-SAB, XP and XN, OUTN and OUTP see the same neighbours. A first drawing
-without this read every 50 mV split as Q = 1
-(``doc/failure-sense-bank-extracted.rst``).
+====== ================= =================
+Place  Left (XP side)    Right (XN side)
+====== ================= =================
+1      P2A               N2A
+2      P1A               N1A
+3      P2B               N2B
+4      P0                N0
+5      P2C               N2C
+6      P1B               N1B
+7      P2D               N2D
+====== ================= =================
 
 4. Trim unit
 ------------
 
 The trim unit is drawn by ``draw_trim_unit()`` in
 ``scripts/draw_sense_bank.py`` and nowhere else. It is the subcell
-``sense_bank_trim_unit``, 3.50 um wide, with its gate inverter (XP1, XN1) and
-its unit device XM1, and the inverter output wired to the unit gate inside
-the cell. Its pins D, ENB and S leave on metal 2 at the top edge, and its
-VSS and VDD rails join those of the next unit. A change to the unit's
-circuit, such as a switch in series with XM1, is made in that function
-alone, as long as it keeps the three pins and the width.
+``sense_bank_trim_unit``, 2.40 um wide, with its gate inverter (XP1, XN1)
+drawn upside down at the bottom and its unit device XM1 at the top, next to
+the VSS rail that taps it. ENB enters on metal 2 at the bottom edge. S and D
+end on metal-1 pads under the TAIL and XP (or XN) lines of the amplifier.
+About 0.45 um of diffusion room is left right of XM1, so a switch in series
+with it can be added in that function alone, keeping the pads and the width.
 
-5. Results
+5. Wiring loads
+---------------
+
+The wiring capacitance of amplifier 0, summed from the capacitors of the
+extraction that ``signoff extract signoff/sense_bank.toml sense_bank``
+writes, is given below for the first drawing and for the present one. SAE
+and EQB are bank-wide.
+
+============== =========== ===========
+Net            Before (fF) After (fF)
+============== =========== ===========
+TAIL           50.3        13.3
+XP             29.6        7.7
+XN             30.8        7.0
+OUTN           15.3        8.3
+OUTP           15.1        8.4
+SETQ           3.5         3.7
+RSTQ           4.2         4.5
+QL             5.4         5.4
+QB             6.6         6.5
+Q0             2.5         2.2
+SAE            48.6        30.6
+EQB            25.2        22.9
+All wiring     1174        732
+============== =========== ===========
+
+TAIL, XP and XN are at about a quarter of their first load. OUTN and OUTP
+are at a little over half, because each crosses the axis once on metal 3 and
+the two crossings couple 2.4 fF to each other. The latch nodes of the slot
+row did not shrink, and the wider latch gates of the schematic are drawn
+there (section 6).
+
+6. Results
 ----------
 
-The figures below come from one ``signoff run signoff/sense_bank.toml``
-on this machine, on the committed drawing (54 s of wall time, 100 s of
-CPU). The sense delay is simulated on the capacitance-only extraction at
-each corner, with no mismatch.
+The figures below come from ``signoff run signoff/sense_bank.toml -j 1`` on
+the committed drawing, which ends SIGNOFF PASS.
 
 =========================== ============================================
 Check                       Result
 =========================== ============================================
 DRC, kit KLayout deck       pass, no violation
 DRC, Magic full rules       pass, no violation
-LVS, Magic and netgen       pass, 388 devices and 32 ports match
-Area                        9400.8 um2
-Wiring capacitance          1174 fF
+LVS, Magic and netgen       pass
+Area                        6984.8 um2
+Wiring capacitance          732 fF
 Planted fault               trim_drain_open caught by LVS
 =========================== ============================================
 
-The sense delay, SAE rise to Q over the eight timed reads, is given below
-for the extraction and for the schematic. The limit is 1.4 ns at every
+The sense delay, SAE rise to Q over the eight timed reads, is given below.
+The extracted figures come from
+``signoff sim signoff/sense_bank.toml sense --corner C --samples 0 -j 1``
+and the schematic figures from the same command with ``--schematic``, on the
+committed schematic with its wider latch. The limit is 1.4 ns at every
 corner.
 
 ============= ===== ============== ============== ========
-Corner        VDD   Extracted      Schematic      Status
+Corner        VDD   Extracted (ns) Schematic (ns) Status
 ============= ===== ============== ============== ========
-tt            1.8   0.81 to 1.04   0.38 to 0.47   met
-ss            1.5   1.72 to 2.19   0.74 to 0.94   missed
-ff            1.95  0.58 to 0.75   0.28 to 0.35   met
-fast_n_hot    1.5   1.24 to 1.60   0.56 to 0.71   missed
-slow_n_cold   1.5   1.39 to 1.70   0.61 to 0.74   missed
+tt            1.8   0.54 to 0.70   0.37 to 0.42   met
+ss            1.5   1.07 to 1.39   0.70 to 0.80   met
+ff            1.95  0.41 to 0.52   0.28 to 0.32   met
+fast_n_hot    1.5   0.81 to 1.05   0.55 to 0.63   met
+slow_n_cold   1.5   0.87 to 1.13   0.58 to 0.66   met
 ============= ===== ============== ============== ========
 
-The schematic figures are from ``signoff sim signoff/sense_bank.toml sense
---schematic`` at each corner. The row stays in ``signoff/pending`` until the
-wiring is cut to about a third of its present load
+The margin at ``ss`` is 10 ps, on the reads where Q falls, which pass
+through both NOR gates of the SR latch. The first drawing missed the row
 (``doc/failure-sense-bank-extracted.rst``).
