@@ -576,7 +576,6 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     y_xn = y_drain + BUS_PITCH
     y_out = y_xn + BUS_PITCH
     y_core = y_out + 310
-    left_edge, right_edge = axis - half, axis + half
 
     # ------------------------------------------------------------------
     # tail device under the pair
@@ -610,7 +609,8 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
                 rails={"XN": y_xn, "OUTP": y_out})
     canvas.box("nsdm", ln1_x - 125, y_core - 125, ln2_x + latch_n2.width + 125, y_core + pair.w + 125)
 
-    # columns of the left half, mirrored on the right
+    # Latch columns of the left half, mirrored on the right. x_outn is where
+    # the slot row above puts the OUTN column of XBN, which is checked there.
     x_outn, x_outp_gate = axis - 5290, axis - 5900
     x_outp, x_outn_gate = mirrored(x_outn), mirrored(x_outp_gate)
 
