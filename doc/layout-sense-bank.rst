@@ -176,6 +176,6 @@ fast_n_hot    1.5   0.81 to 1.05   0.55 to 0.63   met
 slow_n_cold   1.5   0.87 to 1.13   0.58 to 0.66   met
 ============= ===== ============== ============== ========
 
-The margin at ``ss`` is 10 ps, on the reads where Q falls, which pass
+The margin at ``ss`` is about 10 ps, on the reads where Q falls, which pass
 through both NOR gates of the SR latch. The first drawing missed the row
 (``doc/failure-sense-bank-extracted.rst``).
