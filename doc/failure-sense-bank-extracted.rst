@@ -83,6 +83,11 @@ drawn wire and the Q driver. The NOR pull-ups and the output buffers XBN and
 XBP were therefore widened to 2.52 um, and the NOR pull-downs and buffer
 pull-downs to 0.84 um, in ``cells/sense_bank.spice``. The extracted delay
 is now 1.07 to 1.39 ns at ``ss`` and below that at the other corners, and
-``sense_bank:spec:sense_delay`` is met and off ``signoff/pending``. The
+``sense_bank:spec:sense_delay`` is met and off ``signoff/pending``. With the
+wider latch, ``signoff sim signoff/gamsram.toml pattern --corner slow_n_cold
+--samples 0 -j 1`` still reads the pattern with no bit error at 1.5 V (access
+2.88 ns) and 1.95 V (access 1.68 ns). That run simulates the bank's
+schematic, since ``gamsram.toml`` has no layout key for it yet, and its
+1.4 V stretch case was stopped before it ended. The
 latch nodes of the slot row (QB, QL, SETQ and RSTQ at 4 to 7 fF) were not
 redrawn, and they are what a further cut would start with.
