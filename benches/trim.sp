@@ -253,10 +253,10 @@ set noaskquit
 * ============================================================================
 * One transient holds the whole sequence. It pauses 11 ns after each clock
 * edge, once Q holds the read and the split step has returned, and the next
-* read's split is set there. Each amplifier bisects its toggle split twice,
-* once after Q = 0 (A) and once after Q = 1 (B): a read whose Q is 0 takes
-* the next A step, a read whose Q is 1 the next B step, and a forced read
-* turns Q over only when one bisection is done before the other.
+* read's split is set there. Each amplifier bisects its toggle split once,
+* one step a read. The Q left by the read before moved the toggle split by
+* less than the last bracket (0.75 mV) in two samples at ss, so the reads
+* after a 0 and after a 1 are not bisected apart.
 * Phase 0 finds the toggle split at code zero, the search runs next, phase 1
 * finds the toggle split at the searched code, and phase 2, with with_step,
 * at one unit further.
@@ -268,10 +268,8 @@ let ratio     = vector(4) * 0 + 0.095
 let weight    = 2 ^ vector(4)
 let searched  = vector(4) * 0
 let stepped   = vector(4) * 0
-let toggle_a  = vector(12) * 0
-let toggle_b  = vector(12) * 0
+let toggle    = vector(12) * 0
 let level     = vector(4) * 0
-let tag       = vector(4) * 0
 let asked     = vector(4) * 0
 let measured  = vector(4) * 0
 let qread     = vector(4) * 0
@@ -408,35 +406,27 @@ while pass le last_pass
     let limit = 0.04
     let steps = 7
   end
-  let low_a        = vector(4) * 0 - limit
-  let high_a       = vector(4) * 0 + limit
-  let low_b        = low_a
-  let high_b       = high_a
-  let split_low_a  = low_a
-  let split_high_a = high_a
-  let split_low_b  = low_b
-  let split_high_b = high_b
-  let count_a = vector(4) * 0
-  let count_b = vector(4) * 0
-  let zeros_a = vector(4) * 0
-  let ones_a  = vector(4) * 0
-  let zeros_b = vector(4) * 0
-  let ones_b  = vector(4) * 0
+  let low        = vector(4) * 0 - limit
+  let high       = vector(4) * 0 + limit
+  let split_low  = low
+  let split_high = high
+  let zeros = vector(4) * 0
+  let ones  = vector(4) * 0
 
-* Phase 0 forces Q to 0 and then to 1, which calibrates the coupling, and the
-* other phases force it to 0 once. Once one bisection of an amplifier is done,
-* each read that leaves Q on its side costs one forced read more, so the
-* phase needs at most 3 * steps reads after the forced ones.
-  let forced_reads = 1
+* Phase 0 first forces Q to 0 and then to 1, which calibrates the coupling.
+* Every later read is one bisection step of every amplifier, whatever Q the
+* read before it left.
+  let forced_reads = 0
   if pass eq 0
     let forced_reads = 2
   end
   let reads = 0
-  let busy = 1
-  while (busy gt 0) & (reads lt forced_reads + 3 * steps)
+  while reads lt forced_reads + steps
     if reads lt forced_reads
       let level = vector(4) * 0 - force + 2 * force * reads
-      let tag   = vector(4) * 0
+    else
+      let asked = (low + high) / 2
+      let level = asked / ratio
     end
     let i = 0
     while i lt 4
@@ -489,76 +479,32 @@ while pass le last_pass
     end
     let previous_split = measured
 
-* the read just made, then the next one of each amplifier
-    let i = 0
-    while i lt 4
-      let high = qread[i]
-      if tag[i] eq 1
-        let count_a[i] = count_a[i] + 1
-        if high gt 0
-          let high_a[i] = asked[i]
-          let split_high_a[i] = measured[i]
-          let ones_a[i] = ones_a[i] + 1
+* the bracket of each amplifier, on the asked splits and the measured ones
+    if reads ge forced_reads
+      let i = 0
+      while i lt 4
+        if qread[i] gt 0
+          let high[i] = asked[i]
+          let split_high[i] = measured[i]
+          let ones[i] = ones[i] + 1
         else
-          let low_a[i] = asked[i]
-          let split_low_a[i] = measured[i]
-          let zeros_a[i] = zeros_a[i] + 1
+          let low[i] = asked[i]
+          let split_low[i] = measured[i]
+          let zeros[i] = zeros[i] + 1
         end
+        let i = i + 1
       end
-      if tag[i] eq 2
-        let count_b[i] = count_b[i] + 1
-        if high gt 0
-          let high_b[i] = asked[i]
-          let split_high_b[i] = measured[i]
-          let ones_b[i] = ones_b[i] + 1
-        else
-          let low_b[i] = asked[i]
-          let split_low_b[i] = measured[i]
-          let zeros_b[i] = zeros_b[i] + 1
-        end
-      end
-
-      let tag[i] = 0
-      let level[i] = -force
-      if high gt 0
-        let level[i] = force
-        if count_a[i] lt steps
-          let level[i] = -force
-        end
-        if count_b[i] lt steps
-          let tag[i] = 2
-          let asked[i] = (low_b[i] + high_b[i]) / 2
-          let level[i] = asked[i] / ratio[i]
-        end
-      else
-        let level[i] = -force
-        if count_b[i] lt steps
-          let level[i] = force
-        end
-        if count_a[i] lt steps
-          let tag[i] = 1
-          let asked[i] = (low_a[i] + high_a[i]) / 2
-          let level[i] = asked[i] / ratio[i]
-        end
-      end
-      let i = i + 1
     end
-
     let reads = reads + 1
-    let busy = (vecmin(count_a) lt steps) | (vecmin(count_b) lt steps)
   end
 
 * A bisection that never read both values has no toggle inside its range.
-  if busy gt 0
-    echo "Error: a bisection did not finish within its reads"
-  end
-  if (vecmin(ones_a) eq 0) | (vecmin(zeros_a) eq 0) | (vecmin(ones_b) eq 0) | (vecmin(zeros_b) eq 0)
+  if (vecmin(ones) eq 0) | (vecmin(zeros) eq 0)
     echo "Error: a bisection did not bracket a toggle within $&limit V"
   end
   let i = 0
   while i lt 4
-    let toggle_a[4 * pass + i] = (split_low_a[i] + split_high_a[i]) / 2
-    let toggle_b[4 * pass + i] = (split_low_b[i] + split_high_b[i]) / 2
+    let toggle[4 * pass + i] = (split_low[i] + split_high[i]) / 2
     let i = i + 1
   end
 
@@ -582,26 +528,19 @@ while i lt 4
   let sign_bit  = floor(searched[i] / 8)
   let magnitude = searched[i] - 8 * sign_bit
   let units     = magnitude * (2 * sign_bit - 1)
-  let zero_code = 500 * (toggle_a[i] + toggle_b[i])
-  let trimmed_a = 1000 * toggle_a[4 + i]
-  let trimmed_b = 1000 * toggle_b[4 + i]
-  let worst     = trimmed_a
-  if abs(trimmed_b) gt abs(trimmed_a)
-    let worst = trimmed_b
-  end
-  let previous = trimmed_b - trimmed_a
+  let zero_code = 1000 * toggle[i]
+  let trimmed   = 1000 * toggle[4 + i]
   let code     = searched[i]
   echo "code = $&code"
   echo "trim_units = $&units"
-  echo "offset_mv = $&worst"
-  echo "previous_q_shift_mv = $&previous"
+  echo "offset_mv = $&trimmed"
   echo "offset_zero_code_mv = $&zero_code"
   if i eq 0
     echo "offset_untrimmed_mv = $&zero_code"
   end
   if step_pass gt 0
     let further = stepped[i] - 8 * floor(stepped[i] / 8)
-    let moved   = 500 * (toggle_a[8 + i] + toggle_b[8 + i]) - (trimmed_a + trimmed_b) / 2
+    let moved   = 1000 * toggle[8 + i] - trimmed
     let step_mv = moved / ((further - magnitude) * (2 * sign_bit - 1))
     echo "step_mv = $&step_mv"
   end

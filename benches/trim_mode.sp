@@ -31,7 +31,7 @@ xdut clk cen wen tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3
 * With the default trtol the amplifiers resolved in two 0.15 ns steps, and
 * after a read a full-scale trim lost to that error in the next trim-mode
 * access. trtol=1 resolves the decision for about 45 % more CPU.
-.options trtol=1
+.options trtol=1 klu
 .tran 0.5n {stop_ns*1n}
 
 .control
