@@ -12,11 +12,10 @@ COLUMNS = 16
 BITS = 4
 MUX = 4
 
-# wire-load estimates (fF); the drawn sense bank's own wiring, SAE across
-# the bank included, comes from its extraction, so only the wire from each
-# column mux to the bank's input pins is estimated there
+# wire-load estimates (fF)
 BITLINE_FF = 10
 WORDLINE_FF = 7
+SAE_FF = 8
 AMP_INPUT_FF = 3
 
 HEADER = """\
@@ -105,6 +104,7 @@ def top_netlist(probe=False):
     out.append(wrap(["xsense", *inputs, "sae eqb", *trim, *q, supply["sense"], "VSS sense_bank"]))
 
     out.append("\n* " + "=" * 76 + "\n* Wire estimates\n* " + "=" * 76)
+    out.append(f"csae    sae    VSS {SAE_FF}f")
     for b in range(BITS):
         out.append(f"csa{b}    sa{b}    VSS {AMP_INPUT_FF}f")
         out.append(f"csab{b}   sab{b}   VSS {AMP_INPUT_FF}f")
