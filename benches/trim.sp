@@ -12,7 +12,10 @@ gamsram trim search and sense-amplifier offset
 * (2.7 ns). tback lies in the precharge phase. ccpl gives about 190 mV of
 * split for the 2 V step of a forced read. search_mv adds a fixed split to
 * every search read. with_step = 1 adds a pass at one unit beyond the
-* searched code, which prints the trim step.
+* searched code, which prints the trim step. with_shift = 1 shifts the
+* code out after the search and compares it with TRIM. The shift takes a
+* quarter of a sample's time and no mismatch bears on it, so the mismatch
+* runs leave it out and one run at ss makes it.
 .param tfirst    = 2n
 .param tclk      = 12n
 .param thigh     = 8n
@@ -22,6 +25,7 @@ gamsram trim search and sense-amplifier offset
 .param ccpl      = 4f
 .param search_mv = 0
 .param with_step = 0
+.param with_shift = 0
 
 * ============================================================================
 * Supplies
@@ -244,6 +248,7 @@ XBT15 tpin15 0 0 vbench vbench trim15 sky130_fd_sc_hd__buf_2
 .csparam first_edge   = {tfirst}
 .csparam period       = {tclk}
 .csparam step_pass    = {with_step}
+.csparam shift_pass   = {with_shift}
 
 .control
 set noaskquit
@@ -305,7 +310,7 @@ while pass le last_pass
 * Search
 * ============================================================================
 * START is high at the next edge. TM reads run on that edge's next five, and
-* CEN rises before the sixth so that the 16 shift cycles make no access.
+* CEN rises before the sixth so that the shift cycles make no access.
     let search_edge = cycle + 1
     let i = 0
     while i lt 4
@@ -327,13 +332,15 @@ while pass le last_pass
     resume
     alter vcen dc = $&vlevel
 
-    let t_pause = first_edge + (search_edge + 21) * period + pause
+    let last_edge = search_edge + 5 + 16 * shift_pass
+    let t_pause = first_edge + last_edge * period + pause
     delete all
     stop when time > $&t_pause
     resume
 
-* The final code shows on TRIM in the cycle after the last decision, and is
-* then shifted out MSB first. The tester's copy is the serial one.
+* The final code shows on TRIM in the cycle after the last decision. With
+* with_shift it is then shifted out MSB first, and the serial copy, which
+* is the tester's, is the one used.
     let thold   = first_edge + (search_edge + 5) * period + 6e-9
     let tserial = first_edge + (search_edge + 6) * period + 6e-9
     let held0 = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3)) / vlevel
@@ -349,26 +356,26 @@ while pass le last_pass
     let heldword = floor(hold0 + 0.5) + 16 * floor(hold1 + 0.5)
     let heldword = heldword + 256 * floor(hold2 + 0.5) + 4096 * floor(hold3 + 0.5)
 
-    let word = 0
-    let shifted = 0
-    let j = 0
-    while j lt 16
-      let sample_time = tserial + j * period
-      unlet serialbit shiftbit
-      meas tran serialbit find v(serial) at=$&sample_time
-      meas tran shiftbit find v(shift) at=$&sample_time
-      let word = 2 * word + (serialbit gt half)
-      let shifted = shifted + (shiftbit gt half)
-      let j = j + 1
-    end
+    let word = heldword
     if tmhold lt half
       echo "Error: the search had ended before the hold cycle"
     end
-    if shifted ne 16
-      echo "Error: SHIFT was low during the code shift"
-    end
-    if word ne heldword
-      echo "Error: the shifted code differs from the code on TRIM"
+
+    if shift_pass gt 0
+      let word = 0
+      let shifted = 0
+      let j = 0
+      while j lt 16
+        let sample_time = tserial + j * period
+        unlet serialbit shiftbit
+        meas tran serialbit find v(serial) at=$&sample_time
+        meas tran shiftbit find v(shift) at=$&sample_time
+        let word = 2 * word + (serialbit gt half)
+        let shifted = shifted + (shiftbit gt half)
+        let j = j + 1
+      end
+      let shift_errors = (shifted ne 16) + (word ne heldword)
+      echo "shift_errors = $&shift_errors"
     end
     echo "search_word = $&word"
 
@@ -377,7 +384,7 @@ while pass le last_pass
       let searched[i] = floor(word / 16 ^ i) - 16 * floor(word / 16 ^ (i + 1))
       let i = i + 1
     end
-    let cycle = search_edge + 21
+    let cycle = last_edge
   end
 
 * ============================================================================
