@@ -180,31 +180,22 @@ was run and what was changed.
        offset depends on the previous read.
      - Each amplifier output drives a matched inverter, and the latch (NOR,
        on the inverted signals) sits behind them.
-     - ``trim`` bench: the trimmed offset is measured after a read of 0 and
-       after a read of 1, and the worse is reported. At ``ss``, 40 samples
-       in CI, the two differed by at most 0.75 mV. The bank alone, fed through a
-       stiffer source in the ``sense`` bench, showed 2.3 to 2.7 mV.
+     - ``trim`` bench, until the cost was cut: the trimmed offset was
+       measured after a read of 0 and after a read of 1, and the worse was
+       reported. At ``ss``, 40 samples in CI, the two differed by at most
+       0.75 mV, under one last bracket of the bisection, so the bench now
+       bisects once with either previous Q ("Simulation cost", section 3).
+       The bank alone, fed through a stiffer source in the ``sense`` bench,
+       showed 2.3 to 2.7 mV. On the drawn bank's extraction the search and
+       the bisection disagree by several mV (section 4, D6), and the
+       previous-read dependence there has not been measured apart.
 
 3. Simulation time
 ------------------
 
-The table lists the time of single runs in the whole ``signoff run`` made by
-``.ci/run`` in a clean clone, taken from the file times of each run's folder.
-The run kept all 8 cores busy with one ngspice thread each, so each figure
-is close to that run's CPU time. The whole run took 60 min of wall time and
-420 min of CPU time, against the plan's 35 min and the aim of 30 min.
-
-============================= ======= ==================== ================
-Run                           Count   Time each            Plan
-============================= ======= ==================== ================
-Pattern, 66 cycles            11      388 to 527 s         10 min
-Checkerboard, 144 cycles      1       780 s                20 min
-Bitcell, one sample           1,000   2.6 to 6.4 s         1.5 s
-Trim, one sample              40      364 to 470 s         90 s
-Standby                       1       25 s                 3 min
-============================= ======= ==================== ================
-
-The trim and bitcell samples cost three to four times the plan, so those two
-benches take most of the run. The trim bench runs 20 transients a sample:
-three bisections of seven, six and six runs, and the search with its
-shift-out.
+The first CI run took 60 min of wall time and 420 min of CPU time on 8
+cores, and a rerun of that main on an idle 8-core machine about 490
+CPU-minutes, two thirds of it in the 40 trim samples. The levers measured since, the figures before and after each, and
+the CPU time and peak memory of every kind of run are in "Simulation cost".
+The sum is now about 233 CPU-minutes against the budget of 180, and
+``signoff/pending`` lists the budget until it is met.
