@@ -40,13 +40,22 @@ XN1 Y   A MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XN2 MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
-.subckt sense_bank_nor2 A B Y VDD VSS
-* latch gate. The series pull-up sets the Q fall at ss, 1.5 V (reset, QL
-* falls, QB rises), so it is three times minimum against the drawn 5 fF on QB.
-* At twice minimum the extracted Q fall was 1.50 ns at ss.
-XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XP2 Y   B MID VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-* twice minimum, to pull QL and QB down against the wider partner's gates
+.subckt sense_bank_nor2_qb A B Y VDD VSS
+* XL2, drives QB. Its series pull-up raises QB on the Q fall at ss, the
+* slowest edge of the row, so it keeps the standard threshold.
+XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XP2 Y   B MID VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* minimum, QB falls on the Q rise, which has margin
+XN1 Y   A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 Y   B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt sense_bank_nor2_ql A B Y VDD VSS
+* XL1, drives QL. QL rises only after Q has settled, so the pull-up is
+* minimum and high-Vt; with QB high in standby it leaks the least.
+XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 Y   B MID VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* twice minimum, RSTQ pulls QL down at the start of the Q fall
 XN1 Y   A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN2 Y   B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
@@ -58,11 +67,12 @@ XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .ends
 
 .subckt sense_bank_outinv A Y VDD VSS
-* Output buffer, sized to drive the wider NOR inputs, with the pull-up three
-* times minimum for the reset edge. Both amplifier nodes carry the same cell,
-* so they see an equal load.
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Output buffer. Its pull-up starts both Q edges, and it is off in standby
+* with the amplifier reset, so it is high-Vt at twice minimum. Both
+* amplifier nodes carry the same cell, so they see an equal load.
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* minimum, it only resets the latch input while SAE is low
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 * ============================================================================
@@ -135,11 +145,12 @@ XBN OUTN SETQ VDD VSS sense_bank_outinv
 XBP OUTP RSTQ VDD VSS sense_bank_outinv
 
 * NOR SR latch, inputs idle low while the amplifier is reset
-XL1 RSTQ QB  QL VDD VSS sense_bank_nor2
-XL2 SETQ QL  QB VDD VSS sense_bank_nor2
+XL1 RSTQ QB  QL VDD VSS sense_bank_nor2_ql
+XL2 SETQ QL  QB VDD VSS sense_bank_nor2_qb
 
-* Q driver, 5 fF of wire and an inv_2 input
-XQP Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Q driver, 5 fF of wire and an inv_2 input. The pull-up is high-Vt,
+* because Q rises with margin and a low Q leaves it off in standby.
+XQP Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XQN Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 

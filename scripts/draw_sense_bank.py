@@ -6,9 +6,10 @@
 
 The amplifier core is placed by hand around the input pair. The trim units
 stand in one row under it, and the tail and the two drain nets run on
-metal-1 lines between that row and the pair. The select gates and the SR
-latch are slot rows, where each net of a slot has one metal-2 column to a
-metal-3 track in the row's channel. Lengths are in nm.
+metal-1 lines between that row and the pair. The select gates are a slot
+row, where each net of a slot has one metal-2 column to a metal-3 track in
+the row's channel. The SR latch row is drawn like a standard-cell row, with
+shared poly and li1 straps across the gap. Lengths are in nm.
 """
 
 import argparse
@@ -25,7 +26,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20),
+    "npc": (95, 20), "hvtp": (78, 44),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PINS   = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -221,13 +222,8 @@ class Mos:
 RAILS = ("VSS", "VDD")
 
 
-# slots whose columns run right to left, so that a row reads as its mirror
-REVERSED_SLOTS = {"XBPN"}
-
-
 def slot_nets(slot):
-    nets = list(dict.fromkeys(net for device in slot for _, net in device.buses(RAILS)))
-    return nets[::-1] if slot[0].name in REVERSED_SLOTS else nets
+    return list(dict.fromkeys(net for device in slot for _, net in device.buses(RAILS)))
 
 
 def slot_width(slot):
@@ -444,17 +440,205 @@ def line(canvas, layer, y, x1, x2, half=145):
 
 
 # ============================================================================
+# SR latch row
+# ============================================================================
+
+PAD_SHIFT   = 100   # gate contact off its poly, clear of the output strap
+INNER_STRIP = 380   # between the two inputs of a NOR
+ROW_GAP     = 540   # diffusion to diffusion between gates of the row
+
+
+class Gate:
+    """One static gate of the latch row, its NMOS under its PMOS.
+
+    The poly of each input runs from the NMOS through the PMOS, with its
+    contact in the gap between them. strips_n and strips_p name the nets
+    left to right, None for the uncontacted node of the series pull-up.
+    shift moves the gate contacts left (-1) or right (+1), away from the
+    output strap that crosses the gap beside them. The strip between two
+    inputs is wider, so that a shifted contact clears the other poly.
+    """
+
+    def __init__(self, name, gates, strips_n, strips_p, wp, wn, hvt=False, shift=-1):
+        self.name, self.gates = name, gates
+        self.strips_n, self.strips_p = strips_n, strips_p
+        self.wp, self.wn, self.hvt, self.shift = wp, wn, hvt, shift
+        self.strip_widths = [STRIP] + [INNER_STRIP] * (len(gates) - 1) + [STRIP]
+        self.width = sum(self.strip_widths) + len(gates) * 150
+        self.x0 = 0
+
+    def strip_x(self, index):
+        return self.x0 + sum(self.strip_widths[:index]) + index * 150 + self.strip_widths[index] // 2
+
+    def gate_x(self, index):
+        return self.x0 + sum(self.strip_widths[:index + 1]) + index * 150 + 75
+
+    def pad_x(self, index):
+        return self.gate_x(index) + self.shift * PAD_SHIFT
+
+
+# Widths in nm; the reason for each size is beside the device in
+# cells/sense_bank.spice.
+LATCH_ROW = [
+    Gate("XBN", ["OUTN"], ["VSS", "SETQ"], ["VDD", "SETQ"], 1680, 420, hvt=True),
+    Gate("XQ", ["QB"], ["VSS", "Q"], ["VDD", "Q"], 2000, 1000, hvt=True),
+    Gate("XL2", ["SETQ", "QL"], ["VSS", "QB", "VSS"], ["VDD", None, "QB"], 1680, 420),
+    Gate("XL1", ["QB", "RSTQ"], ["VSS", "QL", "VSS"], ["QL", None, "VDD"], 840, 840, hvt=True, shift=1),
+    Gate("XBP", ["OUTP"], ["RSTQ", "VSS"], ["RSTQ", "VDD"], 1680, 420, hvt=True, shift=1),
+]
+
+
+def strip_licons(canvas, x, bottom, w):
+    """Contacts down a source or drain strip; returns the li extent."""
+    count = max(1, (w - 120 + 170) // 340)
+    height = count * 340 - 170
+    first = snap(bottom + (w - height) / 2)
+    for k in range(count):
+        canvas.box("licon", x - 85, first + k * 340, x + 85, first + k * 340 + 170)
+    return first - 80, first + height + 80
+
+
+def via1_pad(canvas, x, y):
+    """via1 on a metal-1 pad wide enough for its enclosure."""
+    canvas.box("met1", x - 205, y - 145, x + 205, y + 145)
+    canvas.via1(x, y)
+
+
+def draw_latch_row(canvas, axis, y_vss, x_outn, x_outp):
+    """Draws XBN, XQ, XL2, XL1 and XBP between a VSS rail at y_vss and a
+    VDD rail above.
+
+    Each output strap crosses the gap on li1 and the gate contacts stand in
+    the middle of the gap. SETQ and RSTQ run on metal 2 from the output
+    inverters, QB and QL cross on metal 1. Returns the VDD rail, the y where
+    OUTN and OUTP land on their gates, and the Q pad.
+    """
+    cells = {gate.name: gate for gate in LATCH_ROW}
+    xl2, xl1, xq, xbn, xbp = (cells[name] for name in ("XL2", "XL1", "XQ", "XBN", "XBP"))
+
+    # placement: the latch pair about the axis, the buffers over their columns
+    xl2.x0 = axis - ROW_GAP // 2 - xl2.width
+    xl1.x0 = axis + ROW_GAP // 2
+    xq.x0 = xl2.x0 - ROW_GAP - xq.width
+    xbn.x0 = x_outn - xbn.shift * PAD_SHIFT - (xbn.gate_x(0) - xbn.x0)
+    xbp.x0 = x_outp - xbp.shift * PAD_SHIFT - (xbp.gate_x(0) - xbp.x0)
+    assert xbn.pad_x(0) == x_outn and xbp.pad_x(0) == x_outp
+    assert xbn.x0 + xbn.width + ROW_GAP <= xq.x0
+
+    # heights: diffusions meet the gap at y_n and y_p
+    wn_max = max(gate.wn for gate in LATCH_ROW)
+    wp_max = max(gate.wp for gate in LATCH_ROW)
+    y_n = y_vss + 205 + 270 + wn_max
+    y_low = y_n + 250
+    y_gate = y_low + 450
+    y_high = y_gate + 450
+    y_p = y_high + 250
+    y_vdd = y_p + wp_max + 475
+    left, right = xbn.x0 - 400, xbp.x0 + xbp.width + 400
+
+    # rails, wells and implants
+    tap_rail(canvas, "VSS", left, right, y_vss - 205, y_vss + 205)
+    tap_rail(canvas, "VDD", left, right, y_vdd - 205, y_vdd + 205)
+    canvas.box("nwell", left, y_p - 400, right, y_vdd + 385)
+    canvas.box("nsdm", left + 200, y_n - wn_max - 125, right - 200, y_n + 125)
+    canvas.box("psdm", left + 200, y_p - 125, right - 200, y_p + wp_max + 125)
+    canvas.box("npc", xbn.pad_x(0) - 185, y_gate - 185, xbp.pad_x(0) + 185, y_gate + 185)
+
+    # high-Vt implant over each run of high-Vt PMOS
+    runs = []
+    for gate in LATCH_ROW:
+        if gate.hvt and runs and runs[-1][-1].hvt:
+            runs[-1].append(gate)
+        else:
+            runs.append([gate])
+    for run in runs:
+        if run[0].hvt:
+            canvas.box("hvtp", run[0].x0 - 180, y_p - 180, run[-1].x0 + run[-1].width + 180,
+                       y_p + max(gate.wp for gate in run) + 180)
+
+    for gate in LATCH_ROW:
+        x1, x2 = gate.x0, gate.x0 + gate.width
+        canvas.box("diff", x1, y_n - gate.wn, x2, y_n)
+        canvas.box("diff", x1, y_p, x2, y_p + gate.wp)
+
+        # poly through both devices, contact in the middle of the gap
+        for index in range(len(gate.gates)):
+            x, pad = gate.gate_x(index), gate.pad_x(index)
+            canvas.box("poly", x - 75, y_n - gate.wn - 130, x + 75, y_p + gate.wp + 130)
+            canvas.box("poly", pad - 135, y_gate - 165, pad + 135, y_gate + 165)
+            canvas.box("licon", pad - 85, y_gate - 85, pad + 85, y_gate + 85)
+            canvas.box("li", pad - 85, y_gate - 170, pad + 85, y_gate + 170)
+            canvas.mcon(pad, y_gate)
+
+        # supply strips to the rails, drains into the gap
+        for index, (net_n, net_p) in enumerate(zip(gate.strips_n, gate.strips_p)):
+            x = gate.strip_x(index)
+            low, high = strip_licons(canvas, x, y_n - gate.wn, gate.wn)
+            if net_n == "VSS":
+                canvas.box("li", x - 85, y_vss, x + 85, high)
+            elif net_n == net_p:
+                canvas.box("li", x - 85, low, x + 85, y_p)
+            else:
+                canvas.box("li", x - 85, low, x + 85, y_low + 85)
+            if net_p is None:
+                continue
+            low, high = strip_licons(canvas, x, y_p, gate.wp)
+            if net_p == "VDD":
+                canvas.box("li", x - 85, low, x + 85, y_vdd)
+            else:
+                canvas.box("li", x - 85, min(low, y_p), x + 85, high)
+
+    # the NOR outputs step from the middle NMOS drain to the outer PMOS drain
+    x_qb, x_ql = xl2.strip_x(2), xl1.strip_x(0)
+    canvas.box("li", xl2.strip_x(1) - 85, y_low - 85, x_qb + 85, y_low + 85)
+    canvas.box("li", x_qb - 85, y_low - 85, x_qb + 85, y_p)
+    canvas.box("li", x_ql - 85, y_low - 85, xl1.strip_x(1) + 85, y_low + 85)
+    canvas.box("li", x_ql - 85, y_low - 85, x_ql + 85, y_p)
+
+    # SETQ and RSTQ on metal 2, from the buffer drains to the NOR gates
+    for source, sink in ((xbn.strip_x(1), xl2.pad_x(0)), (xbp.strip_x(0), xl1.pad_x(1))):
+        step = source + 300 if sink > source else source - 300
+        canvas.mcon(source, y_low)
+        line(canvas, "met1", y_low, source, step)
+        via1_pad(canvas, step, y_low)
+        canvas.box("met2", min(step, sink) - 140, y_low - 145, max(step, sink) + 140, y_low + 145)
+        canvas.stub(sink, y_low, y_gate)
+        via1_pad(canvas, sink, y_gate)
+
+    # QB: XL2 out to XQ below the gates, and to XL1 through the gap
+    canvas.mcon(xl2.strip_x(1), y_low)
+    line(canvas, "met1", y_low, xq.pad_x(0), xl2.strip_x(1))
+    canvas.box("met1", xq.pad_x(0) - 115, y_low, xq.pad_x(0) + 115, y_gate + 145)
+    x_tap = x_qb + 150
+    canvas.box("li", x_qb - 85, y_gate - 85, x_tap + 85, y_gate + 85)
+    canvas.mcon(x_tap, y_gate)
+    canvas.box("met1", x_tap - 115, y_gate - 145, xl1.pad_x(0) + 115, y_gate + 145)
+
+    # QL: XL1 out to XL2 above the gates
+    canvas.mcon(x_ql, y_high)
+    canvas.box("met1", xl2.pad_x(1) - 115, y_high - 145, x_ql + 115, y_high + 145)
+    canvas.box("met1", xl2.pad_x(1) - 115, y_gate - 145, xl2.pad_x(1) + 115, y_high)
+
+    # OUTN and OUTP land on their gate contacts
+    for x in (x_outn, x_outp):
+        via1_pad(canvas, x, y_gate)
+
+    # Q up to metal 3
+    x_q = xq.strip_x(1)
+    canvas.mcon(x_q, y_high)
+    via1_pad(canvas, x_q, y_high)
+    canvas.via2(x_q, y_high)
+    canvas.box("met3", x_q - 165, y_high - 400, x_q + 165, y_high + 400)
+    return y_vdd, y_gate, (x_q, y_high)
+
+
+# ============================================================================
 # Amplifier
 # ============================================================================
 
 def nand(name, a, b, y):
     return (Mos(name + "N", "n", 840, 150, [y, None, "VSS"], [a, b], body="VSS"),
             Mos(name + "P", "p", 840, 150, [y, "VDD", y], [a, b], body="VDD"))
-
-
-def nor(name, a, b, y):
-    return (Mos(name + "N", "n", 840, 150, [y, "VSS", y], [a, b], body="VSS"),
-            Mos(name + "P", "p", 2520, 150, ["VDD", None, y], [a, b], body="VDD"))
 
 
 def inverter(name, a, y, wp=840, wn=420):
@@ -483,7 +667,6 @@ def input_pair():
 # centroid in the middle of the group.
 UNIT_ORDER = ["2A", "1A", "2B", "0", "2C", "1B", "2D"]
 SELECT_NETS = ["SIGN", "SIGNB", "MAG0", "MAG1", "MAG2"]
-LATCH_NETS  = ["QB", "QL", "SETQ", "RSTQ", "Q"]
 SELECT_SHIFT = -300  # keeps the enable columns of the select gates clear of the unit stubs
 EDGE = 1200         # amplifier edge to the outer unit, room for the supply spines
 
@@ -609,9 +792,9 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
                 rails={"XN": y_xn, "OUTP": y_out})
     canvas.box("nsdm", ln1_x - 125, y_core - 125, ln2_x + latch_n2.width + 125, y_core + pair.w + 125)
 
-    # Latch columns of the left half, mirrored on the right. x_outn is where
-    # the slot row above puts the OUTN column of XBN, which is checked there.
-    x_outn, x_outp_gate = axis - 5290, axis - 5900
+    # Latch columns of the left half, mirrored on the right. The OUTP gate
+    # column stands between XLN1 and the pair, so the crossings stay short.
+    x_outn, x_outp_gate = axis - 5290, pair_x - 250
     x_outp, x_outn_gate = mirrored(x_outn), mirrored(x_outp_gate)
 
     # lines: tail across, XP left and through the pair, XN through the
@@ -637,17 +820,19 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     y_sab, xs = pair_buses[("gate", "SAB")]
     line(canvas, "met1", y_sab, min(xs), x_sab)
     y_ln_gate, xs = ln1[("gate", "OUTP")]
-    line(canvas, "met1", y_ln_gate, x_outp_gate, max(xs))
+    line(canvas, "met1", y_ln_gate, min(xs), x_outp_gate)
     y_ln_gate, xs = ln2[("gate", "OUTN")]
-    line(canvas, "met1", y_ln_gate, min(xs), x_outn_gate)
+    line(canvas, "met1", y_ln_gate, x_outn_gate, max(xs))
 
     # ------------------------------------------------------------------
     # PMOS row: latch pair, resets and equalizer, gates down
     # ------------------------------------------------------------------
     y_p = y_sab + BUS_PITCH + 405
     y_sae = y_p - 405
+    # OUTN crosses three tracks below OUTP, since adjacent tracks coupled the
+    # two outputs by 2.4 fF
     y_cross_p = y_sae - 2 * TRACK_PITCH
-    y_cross_n = y_cross_p - TRACK_PITCH
+    y_cross_n = y_cross_p - 3 * TRACK_PITCH
     vdd_rail = y_p + 1500 + 310 + 500
     y_eqb = vdd_rail + 875
     rail = {"VDD": vdd_rail}
@@ -710,7 +895,7 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     y_rs, xs_rs = placed["XRS1"][("strip", "OUTN")]
     line(canvas, "met1", y_rs, x_outn, xs_rs[0])
     y_lp_gate, xs = placed["XLP1"][("gate", "OUTP")]
-    line(canvas, "met1", y_lp_gate, x_outp_gate, max(xs))
+    line(canvas, "met1", y_lp_gate, min(xs), x_outp_gate)
     wires.vertical(x_outp_gate, ln1[("gate", "OUTP")][0], y_lp_gate,
                    vias=[ln1[("gate", "OUTP")][0], y_lp_gate], via2=[y_cross_p])
     y, xs = placed["XLP2"][("strip", "OUTP")]
@@ -718,7 +903,7 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     y_rs, xs_rs = placed["XRS2"][("strip", "OUTP")]
     line(canvas, "met1", y_rs, xs_rs[0], x_outp)
     y_lp_gate, xs = placed["XLP2"][("gate", "OUTN")]
-    line(canvas, "met1", y_lp_gate, min(xs), x_outn_gate)
+    line(canvas, "met1", y_lp_gate, x_outn_gate, max(xs))
     wires.vertical(x_outn_gate, y_cross_n, y_lp_gate,
                    vias=[ln2[("gate", "OUTN")][0], y_lp_gate], via2=[y_cross_n])
     line(canvas, "met3", y_cross_n, x_outn, x_outn_gate, 165)
@@ -727,34 +912,16 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     # ------------------------------------------------------------------
     # SR latch and Q driver
     # ------------------------------------------------------------------
-    latch = [inverter("XBN", "OUTN", "SETQ", wp=2520, wn=840), nor("XL2", "SETQ", "QL", "QB"),
-             inverter("XQ", "QB", "Q", wp=2000, wn=1000), nor("XL1", "RSTQ", "QB", "QL"),
-             inverter("XBP", "OUTP", "RSTQ", wp=2520, wn=840)]
-    y_latch = y_eqb + 730
-    columns, channel, row_rails, top = device_row(
-        canvas, latch, axis - row_width(latch) // 2, y_latch, LATCH_NETS)
-    rails += list(row_rails.items())
-    for x, low, high, net in columns:
-        if net in channel.y:
-            track = channel.y[net]
-            canvas.stub(x, min(low, track - 185), max(high, track + 185))
-            canvas.via2(x, track)
-        else:
-            assert x == {"OUTN": x_outn, "OUTP": x_outp}[net], (net, x)
-            canvas.stub(x, low, high)
-    for net, ty in channel.tracks:
-        xs = [x for x, *_, n in columns if n == net]
-        line(canvas, "met3", ty, min(xs) - 250, max(xs) + 250, 165)
-        track_start[net] = min(xs)
-    tracks.update(channel.y)
-    outn_top = [low for x, low, high, net in columns if net == "OUTN"][0]
-    outp_top = [low for x, low, high, net in columns if net == "OUTP"][0]
-    wires.vertical(x_outn, y_out, outn_top, vias=[y_out, placed["XLP1"][("strip", "OUTN")][0],
-                                                  placed["XRS1"][("strip", "OUTN")][0]],
+    y_row = y_eqb + 875
+    y_row_vdd, y_land, q_pad = draw_latch_row(canvas, axis, y_row, x_outn, x_outp)
+    rails += [("VSS", y_row), ("VDD", y_row_vdd)]
+    wires.vertical(x_outn, y_out, y_land, vias=[y_out, placed["XLP1"][("strip", "OUTN")][0],
+                                                placed["XRS1"][("strip", "OUTN")][0]],
                    via2=[y_cross_n])
-    wires.vertical(x_outp, y_out, outp_top, vias=[y_out, placed["XLP2"][("strip", "OUTP")][0],
-                                                  placed["XRS2"][("strip", "OUTP")][0]],
+    wires.vertical(x_outp, y_out, y_land, vias=[y_out, placed["XLP2"][("strip", "OUTP")][0],
+                                                placed["XRS2"][("strip", "OUTP")][0]],
                    via2=[y_cross_p])
+    top = y_row_vdd + 205
 
     # ------------------------------------------------------------------
     # supplies: full-width rails, spines at the edges
@@ -776,11 +943,12 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
         "SAE": ("met3", axis + 2000, y_sae),
         "EQB": ("met3", axis + 2000, y_eqb),
         "VDD": ("met1", axis, vdd_rail),
-        "VSS": ("met1", axis, row_rails["VSS"]),
+        "VSS": ("met1", axis, y_row),
+        "Q": ("met3", *q_pad),
     }
-    for net in SELECT_NETS + ["Q"]:
+    for net in SELECT_NETS:
         ports[net] = ("met3", track_start[net], tracks[net])
-    return canvas.cell, width, top + 145, ports
+    return canvas.cell, width, top, ports
 
 
 # ============================================================================
