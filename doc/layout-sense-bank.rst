@@ -11,7 +11,7 @@ Sense bank layout
 ``sense_bank`` is drawn by ``scripts/draw_sense_bank.py`` with ``klayout.db``
 on the SKY130 GDS layers, and ``make layout`` writes
 ``build/gds/sense_bank.gds``. The bank is four copies of one amplifier cell,
-``sense_bank_amp``, placed side by side, 167.20 x 41.71 um in all. Each
+``sense_bank_amp``, placed side by side, 167.20 x 35.57 um in all. Each
 amplifier holds the devices of one ``sense_bank_amp`` of the schematic, with
 its 14 trim units as instances of the subcell ``sense_bank_trim_unit``.
 
@@ -39,8 +39,9 @@ Band  Contents                                  Wiring
 5     input pair XIN, NMOS latch pair beside it strips down to the lines of band 4
 6     metal-3 lines                             OUTN and OUTP crossings, SAE
 7     PMOS latch pair, resets, equalizer        gates down, drains up, VDD rail
-8     EQB line, then XBN, XL2, XQ, XL1, XBP     slot row, QB, QL, SETQ, RSTQ, Q
-                                                on metal-3 tracks
+8     EQB line, then XBN, XQ, XL2, XL1, XBP     shared poly, li1 straps, SETQ
+                                                and RSTQ on metal 2, QB and QL
+                                                on metal 1
 ===== ========================================= ==================================
 
 The core of bands 3 to 7 is placed by hand around the pair. The input pair
@@ -55,19 +56,36 @@ and its SAE gate reaches the SAE line through a metal-4 strap on the axis.
 
 The PMOS band faces the NMOS band gate to gate. Each latch drain node has one
 metal-2 column (OUTN left, OUTP right) from its line in band 4 through the
-PMOS drains to the output buffer of band 8, and one metal-3 crossing in band
-6 to the latch gates on the other side. The XP, XN and TAIL resets get short
-metal-2 columns from their lines. EQB runs above the PMOS band, away from
-SAE, because the two bank-wide metal-3 lines side by side put 18 fF on SAE.
+PMOS drains to the gate of its output buffer in band 8. A second metal-2
+column, in the space between the NMOS latch pair and the input pair on the
+other side, joins the latch gates of both bands, and one metal-3 crossing in
+band 6 joins the two columns. The OUTN crossing runs three tracks below the
+OUTP crossing, because on adjacent tracks they coupled the two outputs by
+2.4 fF. The XP, XN and TAIL resets get short metal-2 columns from their
+lines. EQB runs above the PMOS band, away from SAE, because the two
+bank-wide metal-3 lines side by side put 18 fF on SAE.
 
-Bands 1 and 8 are slot rows. Each gate is one slot, with its NMOS under its
-PMOS and the row's channel between them. In a slot every net has one metal-2
-column, which ends on the net's metal-3 track in the channel. SAE, EQB and
-the supply rails run the full width of the cell, so they join from one
-amplifier to the next, and metal-4 spines at the cell edges take the rails.
-The ports are labelled in the top cell: SA and SAB on their metal-2 columns,
-SAE and EQB on their metal-3 lines, the TRIM pins on the MAG and SIGN tracks
-of band 1, Q on its track in band 8, and VDD and VSS on metal-1 rails.
+Band 1 is a slot row. Each gate is one slot, with its NMOS under its PMOS
+and the row's channel between them. In a slot every net has one metal-2
+column, which ends on the net's metal-3 track in the channel.
+
+Band 8 is drawn like a standard-cell row by ``draw_latch_row()``. The NMOS
+devices stand on a VSS rail and the PMOS devices hang from a VDD rail, both
+rails over their own taps. Each input is one poly line through both devices,
+with its contact in the middle of the gap between them, and each output
+crosses the gap on a li1 strap. XL2 and XL1 stand on either side of the
+axis, so QB and QL cross between them on metal 1. The output buffers stand
+on the OUTN and OUTP columns, and SETQ and RSTQ run from them to the NOR
+gates on metal 2. XQ sits left of XL2 and takes QB on metal 1 below the gate
+contacts. The high-Vt PMOS devices (XBN, XQ, XL1 and XBP) lie under two
+``hvtp`` (78/44) shapes that keep clear of the standard-Vt pull-up of XL2.
+
+SAE, EQB and the supply rails run the full width of the cell, so they join
+from one amplifier to the next, and metal-4 spines at the cell edges take
+the rails. The ports are labelled in the top cell: SA and SAB on their
+metal-2 columns, SAE and EQB on their metal-3 lines, the TRIM pins on the
+MAG and SIGN tracks of band 1, Q on a metal-3 pad over the drain of XQ, and
+VDD and VSS on metal-1 rails.
 
 3. Matching
 -----------
@@ -77,8 +95,8 @@ pairs of fingers ordered A B B A, so both devices have their centroid on the
 amplifier's axis. A dummy finger at each end has gate, source and drain on
 TAIL, its gate tied to the outer strip in li1, and LVS drops it. The NMOS
 latch pair and the PMOS latch pair stand mirrored about the axis, and so do
-the resets of OUTN and OUTP, of XP and XN, and the latch columns and
-crossings.
+the resets of OUTN and OUTP, of XP and XN, and the latch columns. The
+crossings are mirror images in x but lie on different tracks.
 
 The trim units of the XP side stand left of the axis and those of the XN side
 are their mirror images on the right. They are listed below from the axis
@@ -115,32 +133,33 @@ with it can be added in that function alone, keeping the pads and the width.
 
 The wiring capacitance of amplifier 0, summed from the capacitors of the
 extraction that ``signoff extract signoff/sense_bank.toml sense_bank``
-writes, is given below for the first drawing and for the present one. SAE
-and EQB are bank-wide.
+writes, is given below for the first drawing, for the redrawn core with the
+old latch row, and for the present drawing. SAE and EQB are bank-wide.
 
-============== =========== ===========
-Net            Before (fF) After (fF)
-============== =========== ===========
-TAIL           50.3        13.3
-XP             29.6        7.7
-XN             30.8        7.0
-OUTN           15.3        8.3
-OUTP           15.1        8.4
-SETQ           3.5         3.7
-RSTQ           4.2         4.5
-QL             5.4         5.4
-QB             6.6         6.5
-Q0             2.5         2.2
-SAE            48.6        30.6
-EQB            25.2        22.9
-All wiring     1174        732
-============== =========== ===========
+============== ============ =========== ==========
+Net            First (fF)   Core (fF)   Now (fF)
+============== ============ =========== ==========
+TAIL           50.3         13.3        13.4
+XP             29.6         7.7         7.6
+XN             30.8         7.0         7.0
+OUTN           15.3         8.3         6.1
+OUTP           15.1         8.4         6.2
+OUTN to OUTP                2.4         1.3
+SETQ           3.5          3.7         1.5
+RSTQ           4.2          4.5         1.3
+QL             5.4          5.4         1.2
+QB             6.6          6.5         2.1
+Q0             2.5          2.2         0.8
+SAE            48.6         30.6        30.9
+EQB            25.2         22.9        23.2
+All wiring     1174         732         684
+============== ============ =========== ==========
 
-TAIL, XP and XN are at about a quarter of their first load. OUTN and OUTP
-are at a little over half, because each crosses the axis once on metal 3 and
-the two crossings couple 2.4 fF to each other. The latch nodes of the slot
-row did not shrink, and the wider latch gates of the schematic are drawn
-there (section 6).
+TAIL, XP and XN are at about a quarter of their first load. The latch nodes
+fell to about a third when the slot row gave way to the compact row, and Q0
+lost its metal-3 track. OUTN and OUTP each still cross the axis once on
+metal 3, and the shorter crossings three tracks apart halved their mutual
+capacitance. The OUTN to OUTP row is part of both nets' totals.
 
 6. Results
 ----------
@@ -153,29 +172,30 @@ Check                       Result
 =========================== ============================================
 DRC, kit KLayout deck       pass, no violation
 DRC, Magic full rules       pass, no violation
-LVS, Magic and netgen       pass
-Area                        6984.8 um2
-Wiring capacitance          732 fF
+LVS, Magic and netgen       pass, 388 devices and 32 ports
+Area                        5995.0 um2
+Wiring capacitance          684 fF
 Planted fault               trim_drain_open caught by LVS
 =========================== ============================================
 
 The sense delay, SAE rise to Q over the eight timed reads, is given below.
 The extracted figures come from
 ``signoff sim signoff/sense_bank.toml sense --corner C --samples 0 -j 1``
-and the schematic figures from the same command with ``--schematic``, on the
-committed schematic with its wider latch. The limit is 1.4 ns at every
-corner.
+and the schematic figures from the same command with ``--schematic``. The
+limit is 1.4 ns at every corner.
 
 ============= ===== ============== ============== ========
 Corner        VDD   Extracted (ns) Schematic (ns) Status
 ============= ===== ============== ============== ========
-tt            1.8   0.54 to 0.70   0.37 to 0.42   met
-ss            1.5   1.07 to 1.39   0.70 to 0.80   met
-ff            1.95  0.41 to 0.52   0.28 to 0.32   met
-fast_n_hot    1.5   0.81 to 1.05   0.55 to 0.63   met
-slow_n_cold   1.5   0.87 to 1.13   0.58 to 0.66   met
+tt            1.8   0.57 to 0.61   0.42 to 0.43   met
+ss            1.5   1.17 to 1.25   0.82 to 0.83   met
+ff            1.95  0.44 to 0.45   0.31 to 0.33   met
+fast_n_hot    1.5   0.86 to 0.95   0.64 to 0.64   met
+slow_n_cold   1.5   0.94 to 1.01   0.67 to 0.68   met
 ============= ===== ============== ============== ========
 
-The margin at ``ss`` is about 10 ps, on the reads where Q falls, which pass
-through both NOR gates of the SR latch. The first drawing missed the row
-(``doc/failure-sense-bank-extracted.rst``).
+The margin at ``ss`` is 147 ps, on the reads where Q falls, which pass
+through both NOR gates of the SR latch. Before the latch row was redrawn,
+the wider latch met the row with about 10 ps and raised the standby current
+at ``ff`` over its limit (Standby current of the wider SR latch, section 2).
+The first drawing missed the row (``doc/failure-sense-bank-extracted.rst``).
