@@ -61,7 +61,10 @@ column, in the space between the NMOS latch pair and the input pair on the
 other side, joins the latch gates of both bands, and one metal-3 crossing in
 band 6 joins the two columns. The OUTN crossing runs three tracks below the
 OUTP crossing, because on adjacent tracks they coupled the two outputs by
-2.4 fF. The XP, XN and TAIL resets get short metal-2 columns from their
+2.4 fF. A VDD metal-3 shield runs one track below SAE and another one track
+below the OUTN crossing, both strapped on metal 4 to the VDD spine, so SAE
+couples to neither output more than to the other (see the note "Systematic
+offset of the drawn sense bank"). The XP, XN and TAIL resets get short metal-2 columns from their
 lines. EQB runs above the PMOS band, away from SAE, because the two
 bank-wide metal-3 lines side by side put 18 fF on SAE.
 
@@ -96,7 +99,8 @@ amplifier's axis. A dummy finger at each end has gate, source and drain on
 TAIL, its gate tied to the outer strip in li1, and LVS drops it. The NMOS
 latch pair and the PMOS latch pair stand mirrored about the axis, and so do
 the resets of OUTN and OUTP, of XP and XN, and the latch columns. The
-crossings are mirror images in x but lie on different tracks.
+crossings are mirror images in x but lie on different tracks, each with a
+VDD shield as its nearest neighbour on the SAE side or below.
 
 The trim units of the XP side stand left of the axis and those of the XN side
 are their mirror images on the right. They are listed below from the axis

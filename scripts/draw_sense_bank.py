@@ -909,6 +909,15 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     line(canvas, "met3", y_cross_n, x_outn, x_outn_gate, 165)
     line(canvas, "met3", y_cross_p, x_outp_gate, x_outp, 165)
 
+    # VDD shields beside both crossings, so that SAE couples to neither
+    # output more than to the other
+    shield_x1 = min(x_outp_gate, x_outn, x_outn_gate, x_outp) - 700
+    shield_x2 = max(x_outp_gate, x_outn, x_outn_gate, x_outp) + 700
+    for y_shield in (y_sae - TRACK_PITCH, y_cross_n - TRACK_PITCH):
+        line(canvas, "met3", y_shield, shield_x1, shield_x2, 165)
+        canvas.via3(shield_x1 + 200, y_shield)
+        canvas.box("met4", 465 - 165, y_shield - 165, shield_x1 + 365, y_shield + 165)
+
     # ------------------------------------------------------------------
     # SR latch and Q driver
     # ------------------------------------------------------------------
