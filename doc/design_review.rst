@@ -199,3 +199,81 @@ CPU-minutes, two thirds of it in the 40 trim samples. The levers measured since,
 the CPU time and peak memory of every kind of run are in "Simulation cost".
 The sum is now about 233 CPU-minutes against the budget of 180, and
 ``signoff/pending`` lists the budget until it is met.
+
+4. Findings while closing the corners
+-------------------------------------
+
+The first cut met every transistor row on the schematic. The review of it,
+and the work that followed, found the cases below. Each is listed with what
+was run and what stands open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - The sign-off run cost about 420 to 490 CPU-minutes, so a CI machine
+       with two cores could not finish it in 120 minutes.
+     - Trim bench bisecting inside one transient, once per amplifier and
+       phase, with the code shift-out in a run of its own. KLU on the
+       switching whole-macro decks, and a 10 mV SNM sweep step.
+     - "Simulation cost", with every lever measured on one bench at one
+       corner and the figures before and after. About 233 CPU-minutes
+       remain against 180, and ``signoff/pending`` lists the budget.
+   * - D2
+     - No bench raised TM with the row decoder present, so a wordline that
+       rises in trim mode would have passed every row.
+     - The ``trim_mode`` bench runs eight trim-mode accesses on the whole
+       macro among writes and reads.
+     - Rows ``trim_mode_wordline``, ``trim_mode_data`` and
+       ``trim_mode_sign`` at all five corners in CI. With TMLB of the WLEN
+       gate tied high in a scratch copy, the bench at ``tt`` gave a
+       wordline peak of 1833 mV and 8 sign errors ("Trim mode", section 5).
+   * - D3
+     - ``read_split`` holds a typed copy of the wordline-to-SAE delay, which
+       could drift from the macro's.
+     - Project row ``wl_to_sae``: ``pattern.wl_to_sae_ns`` at
+       ``slow_n_cold``, 1.5 V, at least 1.14 ns.
+     - Row ``wl_to_sae`` in CI.
+   * - D4
+     - The ``standby`` bench left the output latches free, and at ``tt``,
+       1.8 V, the solver put them at their symmetric point (171.8 uA).
+     - Each latch starts in the state of a read of 0x5.
+     - ``standby`` at ``tt`` then gave 0.033 uA (note "Output latches at
+       mid-rail in the standby bench").
+   * - D5
+     - The drawn bank missed ``sense_delay`` on its extraction (up to 2.19
+       ns at ``ss``), then standby at ``ff`` rose to 3.13 uA when the latch
+       was widened to make up for it.
+     - Compact local wiring of the core and of the latch row, high-Vt
+       pull-ups where the delay allows.
+     - ``signoff run signoff/sense_bank.toml``: SIGNOFF PASS, worst delay
+       1.25 ns at ``ss``. ``standby`` at ``ff`` on the extraction 2.37 uA
+       (notes on the extracted sense bank and on the latch leakage).
+   * - D6
+     - The drawn bank had a systematic offset of about -20 mV from SAE
+       coupling unequally to the two output crossovers.
+     - VDD shields beside both crossovers.
+     - ``trim_direction`` on the extraction: +0.25 to +3.25 mV at four
+       corners. ``trim`` on the extraction at ``ss``, 4 samples, seed 1:
+       trimmed offsets -5.40 to -1.17 mV, every one negative, so the search
+       and the bisection still disagree by about 4 mV there (note
+       "Systematic offset of the drawn sense bank"). Open until the macro
+       runs on the extraction.
+   * - D7
+     - The trim step falls with supply and temperature. With the first unit,
+       a forced 15 mV split searched at ``ff``, 1.95 V, 70 C ended at full
+       scale with 6.7 mV corrected.
+     - A unit with its gate tied high and a switch at its source, on branch
+       ``trim-unit``, not merged.
+     - Open. Section 5 gives the independent review of the new unit.
+   * - D8
+     - The ``trim_direction`` bench judges Q 1.3 ns after SAE at ``ss``,
+       before a latch with a small input has resolved, so its ``ss`` figure
+       mixes the offset with the latch's speed.
+     - Not changed yet. The bench is a design bench that no row reads.
+     - Open.
