@@ -277,3 +277,68 @@ was run and what stands open.
        mixes the offset with the latch's speed.
      - Not changed yet. The bench is a design bench that no row reads.
      - Open.
+
+5. Review of the source-switched trim unit
+------------------------------------------
+
+The trim unit proposed for D7 has its gate tied to VDD and a minimum switch
+at its source, driven by its own inverter. Before it was drawn, it was
+reviewed against the specification by a reader who had no part in it, from
+the netlist and notes on branch ``trim-unit`` and one ``trim_step`` run at
+``ff``. The verdict was "blocking findings". The table lists each finding
+and what has been run since on that branch, where the unit is now 0.42/1.6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 50
+
+   * - #
+     - Finding
+     - Severity
+     - Status
+   * - T1
+     - No figure showed the step, the weights or the full scale of the new
+       unit at any corner.
+     - blocking
+     - Measured on the read path with nominal devices (``trim_step``):
+       step 4.75 mV at ``ss`` and 7.44 mV at ``ff``, full scale 33.1 to
+       52.1 mV, against four untrimmed sigma of 21.1 to 24.3 mV. Weights
+       at ``ss`` of 4.26, 8.95 and 18.26 mV for codes 1, 2 and 4.
+   * - T2
+     - The ``trim_step`` bench could not measure the step at ``ff``: the
+       split step was still settling at SAE, and its bisection bounds were
+       kept in asked volts.
+     - should fix
+     - Fixed on the branch: ``tstep`` 0.6 ns at 1.95 V, bounds on the
+       measured split, and ``trtol=1``, because one default time step
+       could span the SAE edge and the decision.
+   * - T3
+     - The tied-high units form a channel on every read, estimated at 0.4
+       pJ, against 0.37 pJ left under the 4 pJ read energy.
+     - blocking until measured
+     - With the 0.42/0.9 unit, ``checkerboard`` at ``tt`` on the schematic
+       gave 3.88 pJ (3.63 pJ with the first unit). Not measured with the
+       0.42/1.6 unit, whose gate area is larger.
+   * - T4
+     - The units load XP and XN at every code, and a charge term remains.
+     - should fix
+     - Not measured. The ``sense`` bench has not run with the new unit.
+   * - T5
+     - A deselected unit's source floats, so a read just after a code
+       change sees a state that a static code does not.
+     - should fix
+     - Not measured.
+   * - T6
+     - A code searched at 1.5 V may overcorrect at 1.95 V.
+     - should fix
+     - ``trim`` at ``tt``, 3 samples: searched at 1.5 V and 27 C, the
+       residual stayed within -5.09 to +3.34 mV over 1.5 to 1.95 V and 0
+       to 70 C. Only two of the twelve amplifiers used any unit.
+   * - T7 to T11
+     - Notes on sign and weights, standby with nonzero codes, the timing of
+       the code before SAE, layout placement, and what the tester needs.
+     - note
+     - Sign and weights agree with the runs above. The others are open.
+
+The unit is therefore neither drawn nor merged. ``signoff/pending`` lists
+the trim step over the corners until it is.
