@@ -243,6 +243,11 @@ XBT15 tpin15 0 0 vbench vbench trim15 sky130_fd_sc_hd__buf_2
 +     v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 +     v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
 
+* With the default trtol one time step could span the SAE edge and the
+* decision, and the toggle split of an amplifier came out up to 12 mV wrong
+* (note "Amplifier decisions lost to the time step").
+.options trtol=1
+
 .csparam vlevel       = {vdd}
 .csparam search_split = {search_mv*1m}
 .csparam first_edge   = {tfirst}

@@ -197,7 +197,7 @@ The first CI run took 60 min of wall time and 420 min of CPU time on 8
 cores, and a rerun of that main on an idle 8-core machine about 490
 CPU-minutes, two thirds of it in the 40 trim samples. The levers measured since, the figures before and after each, and
 the CPU time and peak memory of every kind of run are in "Simulation cost".
-The sum is now about 233 CPU-minutes against the budget of 180, and
+The sum is now about 266 CPU-minutes against the budget of 180, and
 ``signoff/pending`` lists the budget until it is met.
 
 4. Findings while closing the corners
@@ -222,7 +222,7 @@ was run and what stands open.
        phase, with the code shift-out in a run of its own. KLU on the
        switching whole-macro decks, and a 10 mV SNM sweep step.
      - "Simulation cost", with every lever measured on one bench at one
-       corner and the figures before and after. About 233 CPU-minutes
+       corner and the figures before and after. About 266 CPU-minutes
        remain against 180, and ``signoff/pending`` lists the budget.
    * - D2
      - No bench raised TM with the row decoder present, so a wordline that
@@ -271,6 +271,16 @@ was run and what stands open.
      - A unit with its gate tied high and a switch at its source, on branch
        ``trim-unit``, not merged.
      - Open. Section 5 gives the independent review of the new unit.
+   * - D9
+     - The ``trim`` bench ran at ngspice's default tolerances, at which one
+       time step could span the SAE edge and the decision. On two samples
+       at ``ss`` six of eight code-zero offsets moved by up to 12.3 mV at
+       ``trtol=1``.
+     - The ``trim`` deck sets ``trtol=1``, as ``trim_mode`` already did.
+     - Rows ``offset_trimmed`` and ``offset_untrimmed`` in CI. The
+       trimmed-offset, step and untrimmed-sigma figures of R1, R2, R7, C2
+       and C4 were made at the default tolerances and are withdrawn (note
+       "Amplifier decisions lost to the time step", section 4).
    * - D8
      - The ``trim_direction`` bench judges Q 1.3 ns after SAE at ``ss``,
        before a latch with a small input has resolved, so its ``ss`` figure

@@ -33,3 +33,19 @@ The ``trim_mode`` deck sets ``trtol=1``. A run over the first nine cycles at
 ``tt`` then gave the expected answer in every trim-mode access, as did a run
 with a 50 ps maximum step, which cost 8 % more CPU. The ``trim`` bench also
 resolves millivolt splits at the default tolerances and was not rerun here.
+
+4. The trim bench
+-----------------
+
+The ``trim`` bench had the same fault. With the default tolerances it
+found, at ``ss`` (samples 10001 and 10002, seed 1), code-zero offsets that
+a run with ``trtol=1`` did not confirm on six of the eight amplifiers, by up
+to 12.3 mV (amplifier 2 of sample 10001, +7.03 against -5.26 mV). The
+default-tolerance results were repeatable from one bench version to the
+next, so comparing versions did not show it. On the ``trim_step`` bench of
+branch ``trim-unit``, ``trtol=1`` agreed with a 20 ps largest step within
+0.005 mV, and the ``trim`` deck now sets ``trtol=1`` too. It costs
+about half as much time again a sample (550 s against 404 s for the same
+two samples and the shift-out run). Every trimmed-offset and
+untrimmed-sigma figure from before this change, the CI's included, was
+made at the default tolerances and is withdrawn.

@@ -128,17 +128,29 @@ Run                               Count  CPU each    Peak     CPU in all
 Bitcell, one sample               1,000  2.9 s       0.21 GB  49 min
 Pattern, 66 cycles                11     280-370 s   2.16 GB  60 min
 Checkerboard, 144 cycles          1      675 s       2.12 GB  11 min
-Trim, one mismatch sample         40     125-135 s   1.11 GB  87 min
-Trim with code shift-out          1      178 s       1.10 GB  3 min
+Trim, one mismatch sample         40     165-190 s   1.10 GB  120 min
+Trim with code shift-out          1      about 250 s 1.10 GB  4 min
 Trim mode, 19 cycles              5      216-290 s   2.13 GB  20 min
 Standby                           1      37-49 s     2.08 GB  1 min
 Sense bank drc, lvs, pex, sense   1      37 s        0.41 GB  1 min
 ================================= ====== =========== ======== ============
 
-The sum is about 233 CPU-minutes against the budget of 180, down from about
-490. On two cores (``signoff run -j 2``) the wall time would be about half of
-that, 117 minutes, at the edge of the 120 minutes in which a CI run lands.
-The trim samples and the pattern runs are the next levers, and the budget
-is listed in ``signoff/pending`` until it is met. Once the macro simulates
-the extracted sense bank, a trim sample costs about a fifth more (218 s
-against 178 s for the run with the shift-out at ``ss``).
+The trim rows are at ``trtol=1`` (section 5), which the two samples at
+``ss`` measured at 165 and 187 s of analysis each. The sum is about 266
+CPU-minutes against the budget of 180, down from about 490. On two cores
+(``signoff run -j 2``) the wall time would be about half of that, 133
+minutes, over the 120 minutes in which a CI run lands. The trim samples and
+the pattern runs are the next levers, and the budget is listed in
+``signoff/pending`` until it is met.
+
+5. Time-step tolerance of the trim bench
+----------------------------------------
+
+The trim levers of sections 2 and 3 were compared at ngspice's default
+tolerances. The ``trim`` bench was then found to lose amplifier decisions at
+those tolerances (note "Amplifier decisions lost to the time step"), and it
+now sets ``trtol=1``. The comparison of one bisection against the two
+bisections after Q = 0 and Q = 1 was repeated at ``trtol=1`` on the same two
+samples and is given below.
+
+AB_TABLE
