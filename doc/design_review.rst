@@ -271,6 +271,12 @@ was run and what stands open.
      - A unit with its gate tied high and a switch at its source, on branch
        ``trim-unit``, not merged.
      - Open. Section 5 gives the independent review of the new unit.
+   * - D8
+     - The ``trim_direction`` bench judges Q 1.3 ns after SAE at ``ss``,
+       before a latch with a small input has resolved, so its ``ss`` figure
+       mixes the offset with the latch's speed.
+     - Not changed yet. The bench is a design bench that no row reads.
+     - Open.
    * - D9
      - The ``trim`` bench ran at ngspice's default tolerances, at which one
        time step could span the SAE edge and the decision. On two samples
@@ -281,12 +287,6 @@ was run and what stands open.
        trimmed-offset, step and untrimmed-sigma figures of R1, R2, R7, C2
        and C4 were made at the default tolerances and are withdrawn (note
        "Amplifier decisions lost to the time step", section 4).
-   * - D8
-     - The ``trim_direction`` bench judges Q 1.3 ns after SAE at ``ss``,
-       before a latch with a small input has resolved, so its ``ss`` figure
-       mixes the offset with the latch's speed.
-     - Not changed yet. The bench is a design bench that no row reads.
-     - Open.
 
 5. Review of the source-switched trim unit
 ------------------------------------------
