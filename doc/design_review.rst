@@ -259,11 +259,11 @@ was run and what stands open.
        coupling unequally to the two output crossovers.
      - VDD shields beside both crossovers.
      - ``trim_direction`` on the extraction: +0.25 to +3.25 mV at four
-       corners. ``trim`` on the extraction at ``ss``, 4 samples, seed 1:
-       trimmed offsets -5.40 to -1.17 mV, every one negative, so the search
-       and the bisection still disagree by about 4 mV there (note
-       "Systematic offset of the drawn sense bank"). Open until the macro
-       runs on the extraction.
+       corners. ``trim`` on the extraction at ``ss``, 4 samples, seed 1,
+       at the default tolerances (D9): trimmed offsets -5.40 to -1.17 mV,
+       every one negative. Not rerun at ``trtol=1``. Open until the macro
+       runs on the extraction (note "Systematic offset of the drawn sense
+       bank").
    * - D7
      - The trim step falls with supply and temperature. With the first unit,
        a forced 15 mV split searched at ``ff``, 1.95 V, 70 C ended at full

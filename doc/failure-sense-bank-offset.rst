@@ -13,8 +13,9 @@ With the macro's benches pointed at the bank's extraction, the
 toggle split at -21.25 mV at ``tt``, -19 mV at ``ff``, -21.75 mV at
 ``fast_n_hot`` and -19.5 mV at ``slow_n_cold``, against -0.25 mV on the
 schematic. On the read path at ``ss`` the ``trim`` bench (4 samples, seed
-1) gave code-zero offsets of -2.8 to -15.0 mV and trimmed offsets down to
--8.84 mV, outside the 8 mV of ``offset_trimmed``.
+1, at the default time-step tolerance that was later found to lose
+decisions) gave code-zero offsets of -2.8 to -15.0 mV and trimmed offsets
+down to -8.84 mV, outside the 8 mV of ``offset_trimmed``.
 
 2. Cause
 --------
