@@ -153,4 +153,21 @@ now sets ``trtol=1``. The comparison of one bisection against the two
 bisections after Q = 0 and Q = 1 was repeated at ``trtol=1`` on the same two
 samples and is given below.
 
-AB_TABLE
+======== ===== ====== ============= ============= ============= =============
+Sample   Amp   Code   Zero, two     Zero, one     Trimmed, two  Trimmed, one
+======== ===== ====== ============= ============= ============= =============
+10001    0     8      -0.347 mV     -0.344 mV     +0.311 mV     +0.328 mV
+10001    1     1      +4.803 mV     +4.803 mV     +0.481 mV     +0.485 mV
+10001    2     9      -5.259 mV     -5.259 mV     -1.125 mV     -1.090 mV
+10001    3     0      +3.875 mV     +3.872 mV     +3.941 mV     +3.933 mV
+10002    0     2      +10.230 mV    +10.234 mV    +0.941 mV     +1.678 mV
+10002    1     1      +6.791 mV     +6.481 mV     +2.431 mV     +2.283 mV
+10002    2     9      -8.665 mV     -8.673 mV     -4.245 mV     -4.280 mV
+10002    3     8      -1.986 mV     -1.992 mV     -1.551 mV     -1.573 mV
+======== ===== ====== ============= ============= ============= =============
+
+Every code was the same. The two bisections after Q = 0 and Q = 1 differed
+by 0.033 mV at most, and the largest change from two bisections to one was
+0.74 mV (trimmed offset of amplifier 0 of sample 10002), inside one last
+bracket of 0.75 mV. The two-bisection runs were made on the bench of commit
+0eb7c6a with the present cells and ``trtol=1`` in a scratch copy.
