@@ -14,6 +14,18 @@ gamsram offset referral of the sense-amplifier device groups
 * split over shift is that device's referral to the input. All four
 * amplifiers carry the same shift, because amplifiers that decide
 * differently move each other's toggle split by a few mV.
+*
+*   group  shifted gate
+*   1      XIN1, input pair
+*   2      XLN1, NMOS latch pair
+*   3      XLP1, PMOS latch pair
+*   4      XRS1, output reset
+*   5      XRS3, internal node reset
+*   6      XEQ1, input equalizer
+*   7      XTAIL, tail
+*   8      XTP0, one trim unit on the SA side, off at code zero
+*   9      XBN, output inverter on OUTN (both of its devices)
+*
 * c<n> is TRIM[n]. r<k>s<i> is the split asked of amplifier i in read k, as
 * the volts that the coupling source steps (positive lowers BLB, so SA > SAB).
 * centre<i> is the middle of the bisection window of amplifier i, in volts of
@@ -195,10 +207,11 @@ CQ3     q3      0       5f
 * A copy of the sense bank, with one source per device under test. Keep it
 * in step with the cell.
 
-.subckt referral_trim_unit D ENB S VDD VSS
+.subckt referral_trim_unit D ENB S VDD VSS os=0
 XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM1 D   G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+VOS GM  G   {os}
+XM1 D   GM  S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.9  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 .subckt referral_select MAG0 MAG1 MAG2 SIDE ENB0 ENB1 ENB2 VDD VSS
@@ -215,15 +228,20 @@ XN2 MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 .ends
 
 .subckt referral_nor2 A B Y VDD VSS
-XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP2 Y   B MID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XN1 Y   A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 Y   B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 MID A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XP2 Y   B MID VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XN1 Y   A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN2 Y   B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 .subckt referral_inv A Y VDD VSS
 XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt referral_outinv A Y VDD VSS
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 .subckt referral_amp SA SAB SAE EQB MAG0 MAG1 MAG2 SIGN Q VDD VSS
@@ -233,7 +251,8 @@ XEQ1 SA  EQG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XEQ2 SAB EQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEQ3 SA  EQB SAB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VOS7 TLG SAE {(group==7) ? shift : 0}
+XTAIL TAIL TLG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 VOS1 SAG SA {(group==1) ? shift : 0}
 XIN1 XP SAG TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -260,7 +279,7 @@ XIS  SIGN SIGNB VDD VSS referral_inv
 XSELP MAG0 MAG1 MAG2 SIGNB ENP0 ENP1 ENP2 VDD VSS referral_select
 XSELN MAG0 MAG1 MAG2 SIGN  ENN0 ENN1 ENN2 VDD VSS referral_select
 
-XTP0  XP ENP0 TAIL VDD VSS referral_trim_unit
+XTP0  XP ENP0 TAIL VDD VSS referral_trim_unit os={(group==8) ? shift : 0}
 XTP1A XP ENP1 TAIL VDD VSS referral_trim_unit
 XTP1B XP ENP1 TAIL VDD VSS referral_trim_unit
 XTP2A XP ENP2 TAIL VDD VSS referral_trim_unit
@@ -276,8 +295,9 @@ XTN2B XN ENN2 TAIL VDD VSS referral_trim_unit
 XTN2C XN ENN2 TAIL VDD VSS referral_trim_unit
 XTN2D XN ENN2 TAIL VDD VSS referral_trim_unit
 
-XBN OUTN SETQ VDD VSS referral_inv
-XBP OUTP RSTQ VDD VSS referral_inv
+VOS9 BNG OUTN {(group==9) ? shift : 0}
+XBN BNG  SETQ VDD VSS referral_outinv
+XBP OUTP RSTQ VDD VSS referral_outinv
 
 XL1 RSTQ QB  QL VDD VSS referral_nor2
 XL2 SETQ QL  QB VDD VSS referral_nor2
@@ -335,6 +355,12 @@ XBT15 tpin15 0 0 vbench vbench trim15 sky130_fd_sc_hd__buf_2
 
 .save v(sae) v(sa0) v(sab0) v(sa1) v(sab1) v(sa2) v(sab2) v(sa3) v(sab3)
 +     v(q0) v(q1) v(q2) v(q3)
+
+* The decision turns on a few mV against 1.5 V nodes. At the default reltol
+* of 1e-3 the time-step sequence picked the answer near the toggle point (at
+* ss a read at -8 mV of split gave 1 inside the bisection and 0 alone), and
+* the toggle point of the unshifted bank read -11.5 mV against -0.13 mV here.
+.option reltol=1e-5
 
 .csparam vlevel = {vdd}
 .csparam limit  = {window}

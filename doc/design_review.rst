@@ -97,7 +97,13 @@ it says otherwise.
        to 5.0 mV, range at least 28 mV a side.
      - ``trim`` at ``ss``, 40 samples in CI: untrimmed sigma 4.45 mV on
        amplifier 0 (4.69 mV over all 160 amplifiers), against the 6 mV
-       budget. The per-group referral has not been run.
+       budget. ``offset_referral`` at ``ss``, nominal, one run a group
+       (see Offset referral, section 4): the groups sum to 3.36 mV, with
+       the input pair at 2.44 mV, the NMOS latch pair at 2.27 mV and every
+       other group under 0.4 mV. The referral needed reltol 1e-5, because
+       at the default the toggle point followed the time step. The
+       ``trim`` bench still runs at the default, so the CI figures above
+       have not been repeated at the tighter tolerance.
    * - R8
      - DRC and LVS cannot run in a configuration of kind models.
      - serious
