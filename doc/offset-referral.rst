@@ -66,6 +66,11 @@ gN      ``--at group=N --at shift=S --at centre0=-0.0006`` (and centre1 to
         with N from 0 to 9 and S of 0.01 or 0.03
 ======= ===========================================================================
 
+The SR latch and output inverters of ``cells/sense_bank.spice`` were
+resized again after these runs, when the latch row was redrawn (high-Vt
+pull-ups and smaller devices), and the copy in the bench still holds the
+widened sizes. The referral has not been rerun with them.
+
 3. Threshold mismatch of the kit
 --------------------------------
 
