@@ -57,39 +57,38 @@ rising edge of CLK.
 
 ## 3. Results
 
-The table gives the figures of one whole `signoff run signoff/gamsram.toml`
-made by `.ci/run` in a clean clone on this machine (8 cores, 60 min of wall
-time for the signoff run; the whole of `.ci/run` took 66 min then and 93 min
-in a later run of the same sources, whose rows gave the same figures). Every figure comes from the schematic with the estimated wire loads,
-because nothing is drawn yet, although the specification asks for the
-extracted sense amplifiers on read access, offset and pattern. The run ended
-with SIGNOFF OPEN, since the rows and parts listed in `signoff/pending` are
-not built.
+The table gives the figures of one whole `signoff run` of both
+configurations, made by `.ci/run` in a clean clone of commit CICOMMIT on this
+machine (8 cores, CIWALL of wall time and CICPU of CPU time for all of
+`.ci/run`). The macro's rows run on the schematic with estimated wire loads.
+The sense bank is drawn and its own row runs on its extraction, but the
+macro does not simulate that extraction yet, because the extracted bank
+still misses the read energy (4.31 pJ at `tt`) and its trimmed offset has
+not been confirmed at the present time-step tolerance (`signoff/pending`).
+The run ended with SIGNOFF OPEN for `gamsram`, since the rows and parts in
+`signoff/pending` are not built or not met, and with SIGNOFF PASS for
+`sense_bank`.
 
-| Figure                              | Limit        | Value           | Run                                        |
-|-------------------------------------|--------------|-----------------|--------------------------------------------|
-| Checkerboard bit errors             | 0            | 0               | checkerboard, tt, 1.8 V                    |
-| Read energy per access              | 4 pJ         | 3.63 pJ         | checkerboard, tt, 1.8 V                    |
-| Pattern bit errors                  | 0            | 0               | pattern, every corner, 1.5 and 1.95 V      |
-| Read access, clock edge to Q        | 8 ns         | 3.62 ns         | pattern, ss, 1.5 V (worst corner)          |
-| Pattern at 1.4 V (stretch)          | 0            | 0, access 4.58 ns | pattern, ss, 1.4 V                       |
-| Trimmed offset, every amplifier     | -8 to 8 mV   | -5.14 to 4.89 mV | trim, ss, 1.5 V, 40 samples               |
-| Untrimmed offset sigma, amplifier 0 |              | 4.45 mV         | trim, ss, 1.5 V, 40 samples                |
-| Trim step on the read path          |              | 3.74 to 5.25 mV | trim, ss, 1.5 V, 40 samples                |
-| Read SNM, mean minus 3 sigma        | 60 mV        | 224 mV          | bitcell, fast_n_hot, 1.5 V, 200 samples (worst corner) |
-| Write flips, both ways in 3 ns      | 2            | 2               | bitcell, every corner, 1.5 V, 200 samples  |
-| Read split to 60 mV                 | 1.14 ns      | 0.098 ns        | bitcell, slow_n_cold, 1.5 V, 200 samples   |
-| Wordline to SAE                     |              | 1.15 ns         | pattern, slow_n_cold, 1.5 V                |
-| Standby current (stretch)           | 3 uA         | 2.72 uA         | standby, ff, 1.95 V                        |
+| Figure                              | Limit        | Value           | Netlist    | Run                                        |
+|-------------------------------------|--------------|-----------------|------------|--------------------------------------------|
+RESULTROWS
 
-The read split row is the project's own. It holds the slowest cell of 200 to
-the macro's wordline-to-SAE delay at `slow_n_cold`. The energy bench, run
-outside CI at `tt`, splits the read energy by block (3.59 pJ over eight reads
-in total, see `doc/design_review.rst`).
+The read split row and the `wl_to_sae`, `trim_shift` and `trim_mode_*` rows
+are the project's own. The trimmed-offset figures of earlier runs were made
+at a time-step tolerance that lost amplifier decisions and are withdrawn
+(`doc/failure-trim-mode-steps.rst`). `doc/simulation-cost.rst` gives the CPU
+time and memory of every run, and `doc/crossings.rst` the blocks at supply
+and temperature crossings.
 
-The model, the trim logic's bench, reset test and flow, the drawn
-`sense_bank`, the planted faults and the datasheet are not built yet. They
-stand in `signoff/pending`, with their reasons.
+The drawn sense bank is shown below (`make layout-png`). It is 167.20 x
+35.57 um, SENSEAREA um2.
+
+![sense bank layout](doc/sense_bank_layout.png)
+
+The model, the trim logic's bench, reset test and flow, the planted fault of
+the trim sign, the datasheet and the new trim unit (on branch `trim-unit`)
+are not built or not merged yet. They stand in `signoff/pending`, with their
+reasons.
 
 No feedback amplifier or self-biased block exists in the macro, so no
 stability or start-up figure applies.
@@ -104,6 +103,8 @@ The project needs these tools on the path:
 - ngspice 45 and Verilator (the trim controller runs in ngspice through
   `d_cosim`, built by `ngspice vlnggen`).
 - Python 3 with numpy and pytest, GNU make.
+- A Python with the `klayout` module for `make layout`, named by
+  `PYTHON_EXE` (the sense bank is drawn with `klayout.db`).
 - The SKY130 kit under `$PDK_ROOT`.
 
 On a fresh machine, the typical checkerboard (write and read back every word
@@ -136,4 +137,5 @@ The project is laid out as below.
 | `meas/`                 | measurements run after the decks (SNM, reads, standby)        |
 | `signoff/`              | sign-off configuration, the locked limits and the pending list |
 | `tests/`                | unit tests of the measurement code and the stimulus           |
-| `doc/`                  | design review table and notes on design failures              |
+| `doc/`                  | design review table, layout, cost and crossing notes, notes on design failures |
+| `scripts/`              | netlist and stimulus generators, the sense-bank layout script |
