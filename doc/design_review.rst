@@ -203,7 +203,8 @@ The first CI run took 60 min of wall time and 420 min of CPU time on 8
 cores, and a rerun of that main on an idle 8-core machine about 490
 CPU-minutes, two thirds of it in the 40 trim samples. The levers measured since, the figures before and after each, and
 the CPU time and peak memory of every kind of run are in "Simulation cost".
-The sum is now about 266 CPU-minutes against the budget of 180, and
+A whole ``.ci/run`` of commit 57dd6fe printed 245 CPU-minutes against the
+budget of 180, and
 ``signoff/pending`` lists the budget until it is met.
 
 4. Findings while closing the corners
@@ -228,8 +229,8 @@ was run and what stands open.
        phase, with the code shift-out in a run of its own. KLU on the
        switching whole-macro decks, and a 10 mV SNM sweep step.
      - "Simulation cost", with every lever measured on one bench at one
-       corner and the figures before and after. About 266 CPU-minutes
-       remain against 180, and ``signoff/pending`` lists the budget.
+       corner and the figures before and after. ``.ci/run`` of commit
+       57dd6fe printed 245 CPU-minutes against 180, and ``signoff/pending`` lists the budget.
    * - D2
      - No bench raised TM with the row decoder present, so a wordline that
        rises in trim mode would have passed every row.

@@ -137,7 +137,10 @@ Sense bank drc, lvs, pex, sense   1      37 s        0.41 GB  1 min
 
 The trim rows are at ``trtol=1`` (section 5), which the two samples at
 ``ss`` measured at 165 and 187 s of analysis each. The sum is about 266
-CPU-minutes against the budget of 180, down from about 490. On two cores
+CPU-minutes against the budget of 180, down from about 490. A whole
+``.ci/run`` of commit 57dd6fe in a clean clone, on the 8-core machine with
+other simulations going, printed 245 CPU-minutes and 38 minutes of wall
+time. On two cores
 (``signoff run -j 2``) the wall time would be about half of that, 133
 minutes, over the 120 minutes in which a CI run lands. The trim samples and
 the pattern runs are the next levers, and the budget is listed in

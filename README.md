@@ -58,20 +58,38 @@ rising edge of CLK.
 ## 3. Results
 
 The table gives the figures of one whole `signoff run` of both
-configurations, made by `.ci/run` in a clean clone of commit CICOMMIT on this
-machine (8 cores, CIWALL of wall time and CICPU of CPU time for all of
-`.ci/run`). The macro's rows run on the schematic with estimated wire loads.
+configurations, made by `.ci/run` in a clean clone of commit 57dd6fe on this
+machine (8 cores shared with other simulations, 38 min of wall time and
+245 min of CPU time for all of `.ci/run`). That run failed only on a stale
+pending row for the standby current, which is met and has since been
+removed. The macro's rows run on the schematic with estimated wire loads.
 The sense bank is drawn and its own row runs on its extraction, but the
 macro does not simulate that extraction yet, because the extracted bank
 still misses the read energy (4.31 pJ at `tt`) and its trimmed offset has
 not been confirmed at the present time-step tolerance (`signoff/pending`).
-The run ended with SIGNOFF OPEN for `gamsram`, since the rows and parts in
-`signoff/pending` are not built or not met, and with SIGNOFF PASS for
-`sense_bank`.
+For `gamsram` it ended with SIGNOFF FAIL on that row, and every other failed
+item of it is listed in `signoff/pending`. For `sense_bank` it ended with
+SIGNOFF PASS.
 
 | Figure                              | Limit        | Value           | Netlist    | Run                                        |
 |-------------------------------------|--------------|-----------------|------------|--------------------------------------------|
-RESULTROWS
+| Checkerboard bit errors             | 0            | 0               | schematic  | checkerboard, tt, 1.8 V                    |
+| Read energy per access              | 4 pJ         | 3.68 pJ         | schematic  | checkerboard, tt, 1.8 V                    |
+| Pattern bit errors                  | 0            | 0               | schematic  | pattern, every corner, 1.5 and 1.95 V      |
+| Read access, clock edge to Q        | 8 ns         | 3.50 ns         | schematic  | pattern, ss, 1.5 V (worst corner)          |
+| Pattern at 1.4 V (stretch)          | 0            | 0               | schematic  | pattern, ss, 1.4 V                         |
+| Trimmed offset, every amplifier     | -8 to 8 mV   | -5.76 to 5.85 mV | schematic | trim, ss, 1.5 V, 40 samples, trtol=1       |
+| Untrimmed offset sigma, amplifier 0 |              | 4.42 mV         | schematic  | trim, ss, 1.5 V, 40 samples, trtol=1       |
+| Code shift-out errors               | 0            | 0               | schematic  | trim, ss, 1.5 V, with_shift=1              |
+| Read SNM, mean minus 3 sigma        | 60 mV        | 223 mV          | schematic  | bitcell, fast_n_hot, 1.5 V, 200 samples (worst corner) |
+| Write flips, both ways in 3 ns      | 2            | 2               | schematic  | bitcell, every corner, 1.5 V, 200 samples  |
+| Read split to 60 mV                 | 1.14 ns      | 0.098 ns        | schematic  | bitcell, slow_n_cold, 1.5 V, 200 samples   |
+| Wordline to SAE                     | 1.14 ns min  | 1.149 ns        | schematic  | pattern, slow_n_cold, 1.5 V                |
+| Wordline peak in trim mode          | 150 mV       | 2.95 mV         | schematic  | trim_mode, every corner (worst ff)         |
+| Trim-mode read-back and sign errors | 0            | 0 and 0         | schematic  | trim_mode, every corner                    |
+| Standby current (stretch)           | 3 uA         | 2.37 uA         | schematic  | standby, ff, 1.95 V                        |
+| Sense delay, SAE to Q               | 1.4 ns       | 0.44 to 1.22 ns | extracted  | sense, every corner (worst ss)             |
+| Sense bank area                     |              | 5995 um2        | drawn      | signoff/sense_bank.toml                    |
 
 The read split row and the `wl_to_sae`, `trim_shift` and `trim_mode_*` rows
 are the project's own. The trimmed-offset figures of earlier runs were made
@@ -81,7 +99,7 @@ time and memory of every run, and `doc/crossings.rst` the blocks at supply
 and temperature crossings.
 
 The drawn sense bank is shown below (`make layout-png`). It is 167.20 x
-35.57 um, SENSEAREA um2.
+35.57 um, 5995 um2, with 705 fF of extracted wiring.
 
 ![sense bank layout](doc/sense_bank_layout.png)
 
