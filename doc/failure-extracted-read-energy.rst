@@ -1,0 +1,34 @@
+.. ----------------------------------------------------------------------------
+.. failure-extracted-read-energy.rst    read energy over budget on the extraction
+.. ----------------------------------------------------------------------------
+
+Read energy over budget on the extracted sense bank
+===================================================
+
+1. Failure
+----------
+
+With the macro's benches pointed at the extraction of the drawn sense bank,
+``checkerboard`` at ``tt`` gave a read energy of 4.55 pJ with the first
+drawing, 4.25 pJ after the latch row was redrawn, and 4.31 pJ with the
+crossover shields, against the limit of 4 pJ. The same bench on the
+schematic gives 3.68 pJ (CI of commit ced81eb). Each figure came from
+``signoff sim signoff/gamsram.toml checkerboard --corner tt --samples 0``
+with a ``sense_bank`` layout key in a scratch copy of the configuration.
+
+2. Cause
+--------
+
+Not found yet. The bank's extracted wiring is 705 fF in all, of which SAE
+carries about 35 fF across the bank, and the difference of 0.6 pJ a read
+is more than its switched wiring alone accounts for at 1.8 V. The
+extracted junction areas of the drawn devices have not been compared with
+the ``ad`` and ``as`` of the schematic, and the ``energy`` bench, which
+splits the energy by block, has not been run on the extraction.
+
+3. Fix
+------
+
+Open. ``gamsram.toml`` gets no layout key for ``sense_bank`` until the
+extracted read energy meets 4 pJ, and ``signoff/pending`` says so. The next
+step is the ``energy`` bench on the extraction, then the device areas.
