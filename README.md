@@ -58,18 +58,17 @@ rising edge of CLK.
 ## 3. Results
 
 The table gives the figures of one whole `signoff run` of both
-configurations, made by `.ci/run` in a clean clone of commit 57dd6fe on this
-machine (8 cores shared with other simulations, 38 min of wall time and
-245 min of CPU time for all of `.ci/run`). That run failed only on a stale
-pending row for the standby current, which is met and has since been
-removed. The macro's rows run on the schematic with estimated wire loads.
-The sense bank is drawn and its own row runs on its extraction, but the
-macro does not simulate that extraction yet, because the extracted bank
-still misses the read energy (4.31 pJ at `tt`) and its trimmed offset has
-not been confirmed at the present time-step tolerance (`signoff/pending`).
-For `gamsram` it ended with SIGNOFF FAIL on that row, and every other failed
-item of it is listed in `signoff/pending`. For `sense_bank` it ended with
-SIGNOFF PASS.
+configurations, made by `.ci/run` in a clean clone of commit ced81eb on this
+machine (8 cores, 1905 s of wall time and 227 min of CPU time for all of
+`.ci/run`). An earlier run of commit 57dd6fe gave the same figures. The
+macro's rows run on the schematic with estimated wire loads. The sense bank
+is drawn and its own row runs on its extraction, but the macro does not
+simulate that extraction yet, because the extracted bank still misses the
+read energy (4.31 pJ from `checkerboard` at `tt` on the extraction, run
+outside CI) and its trimmed offset has not been confirmed at the present
+time-step tolerance (`signoff/pending`). For `gamsram` the run ended with
+SIGNOFF OPEN, every failed item of it being listed in `signoff/pending`, and
+for `sense_bank` with SIGNOFF PASS.
 
 | Figure                              | Limit        | Value           | Netlist    | Run                                        |
 |-------------------------------------|--------------|-----------------|------------|--------------------------------------------|
