@@ -9,17 +9,13 @@ gamsram trim search and sense-amplifier offset
 * Parameters
 * ============================================================================
 * tstep falls after PRE_B and EQB release (0.7 ns at ss) and well before SAE
-* (2.7 ns). At ff SAE passes a tenth of VDD 1.17 ns after the clock, so runs
-* there and at 1.95 V need tstep = 0.6n. tback lies in the precharge phase. ccpl gives
-* about 190 mV of split for the 2 V step of a forced read. search_mv adds a
-* fixed split to every search read. with_step = 1 adds a pass at one unit
-* beyond the searched code, which prints the trim step.
-* given_seed<n> and given_word<n> replace the search of the sample drawn with
-* seed given_seed<n> (printed as sample_seed) by the code word given_word<n>
-* (printed as search_word), so that a code searched under one condition is
-* read under another. Once any given_seed is set, every sample must be listed.
-* A given code skips the search and the pass at code zero, so the coupling
-* keeps its first estimate.
+* (2.7 ns). tback lies in the precharge phase. ccpl gives about 190 mV of
+* split for the 2 V step of a forced read. search_mv adds a fixed split to
+* every search read. with_step = 1 adds a pass at one unit beyond the
+* searched code, which prints the trim step. with_shift = 1 shifts the
+* code out after the search and compares it with TRIM. The shift takes a
+* quarter of a sample's time and no mismatch bears on it, so the mismatch
+* runs leave it out and one run at ss makes it.
 .param tfirst    = 2n
 .param tclk      = 12n
 .param thigh     = 8n
@@ -29,13 +25,7 @@ gamsram trim search and sense-amplifier offset
 .param ccpl      = 4f
 .param search_mv = 0
 .param with_step = 0
-.param given_seed1=0 given_word1=0 given_seed2=0 given_word2=0
-.param given_seed3=0 given_word3=0 given_seed4=0 given_word4=0
-
-* The default truncation tolerance let a time step span the SAE edge and the
-* latch decision, which turned reads over. trtol = 1 costs about twice the
-* time points.
-.option trtol=1
+.param with_shift = 0
 
 * ============================================================================
 * Supplies
@@ -253,19 +243,17 @@ XBT15 tpin15 0 0 vbench vbench trim15 sky130_fd_sc_hd__buf_2
 +     v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 +     v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15)
 
+* With the default trtol one time step could span the SAE edge and the
+* decision, and the toggle split of an amplifier came out up to 12 mV wrong
+* (note "Amplifier decisions lost to the time step").
+.options trtol=1
+
 .csparam vlevel       = {vdd}
 .csparam search_split = {search_mv*1m}
 .csparam first_edge   = {tfirst}
 .csparam period       = {tclk}
 .csparam step_pass    = {with_step}
-.csparam seed1        = {given_seed1}
-.csparam seed2        = {given_seed2}
-.csparam seed3        = {given_seed3}
-.csparam seed4        = {given_seed4}
-.csparam word1        = {given_word1}
-.csparam word2        = {given_word2}
-.csparam word3        = {given_word3}
-.csparam word4        = {given_word4}
+.csparam shift_pass   = {with_shift}
 
 .control
 set noaskquit
@@ -275,10 +263,10 @@ set noaskquit
 * ============================================================================
 * One transient holds the whole sequence. It pauses 11 ns after each clock
 * edge, once Q holds the read and the split step has returned, and the next
-* read's split is set there. Each amplifier bisects its toggle split twice,
-* once after Q = 0 (A) and once after Q = 1 (B): a read whose Q is 0 takes
-* the next A step, a read whose Q is 1 the next B step, and a forced read
-* turns Q over only when one bisection is done before the other.
+* read's split is set there. Each amplifier bisects its toggle split once,
+* one step a read. The Q left by the read before moved the toggle split by
+* less than the last bracket (0.75 mV) in two samples at ss, so the reads
+* after a 0 and after a 1 are not bisected apart.
 * Phase 0 finds the toggle split at code zero, the search runs next, phase 1
 * finds the toggle split at the searched code, and phase 2, with with_step,
 * at one unit further.
@@ -290,10 +278,8 @@ let ratio     = vector(4) * 0 + 0.095
 let weight    = 2 ^ vector(4)
 let searched  = vector(4) * 0
 let stepped   = vector(4) * 0
-let toggle_a  = vector(12) * 0
-let toggle_b  = vector(12) * 0
+let toggle    = vector(12) * 0
 let level     = vector(4) * 0
-let tag       = vector(4) * 0
 let asked     = vector(4) * 0
 let measured  = vector(4) * 0
 let qread     = vector(4) * 0
@@ -315,26 +301,6 @@ let tmhold = 0
 let serialbit = 0
 let shiftbit = 0
 
-* given code of this sample, -1 when it is searched
-let sample_seed = $rndseed
-let given = -1
-if seed1 eq sample_seed
-  let given = word1
-end
-if seed2 eq sample_seed
-  let given = word2
-end
-if seed3 eq sample_seed
-  let given = word3
-end
-if seed4 eq sample_seed
-  let given = word4
-end
-if (given lt 0) & ((seed1 + seed2 + seed3 + seed4) gt 0)
-  echo "Error: no code is given for seed $&sample_seed"
-end
-echo "sample_seed = $&sample_seed"
-
 * first pause before the first edge, then the transient, which every later
 * pause resumes
 let t_pause = first_edge - 1e-9
@@ -342,27 +308,14 @@ stop when time > $&t_pause
 tran 0.5n 2u
 
 let pass = 0
-if given ge 0
-  let pass = 1
-end
 while pass le last_pass
 
-  if (pass eq 1) & (given ge 0)
-    let word = given
-    echo "given_word = $&word"
-    let i = 0
-    while i lt 4
-      let searched[i] = floor(word / 16 ^ i) - 16 * floor(word / 16 ^ (i + 1))
-      let i = i + 1
-    end
-  end
-
-  if (pass eq 1) & (given lt 0)
+  if pass eq 1
 * ============================================================================
 * Search
 * ============================================================================
 * START is high at the next edge. TM reads run on that edge's next five, and
-* CEN rises before the sixth so that the 16 shift cycles make no access.
+* CEN rises before the sixth so that the shift cycles make no access.
     let search_edge = cycle + 1
     let i = 0
     while i lt 4
@@ -384,13 +337,15 @@ while pass le last_pass
     resume
     alter vcen dc = $&vlevel
 
-    let t_pause = first_edge + (search_edge + 21) * period + pause
+    let last_edge = search_edge + 5 + 16 * shift_pass
+    let t_pause = first_edge + last_edge * period + pause
     delete all
     stop when time > $&t_pause
     resume
 
-* The final code shows on TRIM in the cycle after the last decision, and is
-* then shifted out MSB first. The tester's copy is the serial one.
+* The final code shows on TRIM in the cycle after the last decision. With
+* with_shift it is then shifted out MSB first, and the serial copy, which
+* is the tester's, is the one used.
     let thold   = first_edge + (search_edge + 5) * period + 6e-9
     let tserial = first_edge + (search_edge + 6) * period + 6e-9
     let held0 = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3)) / vlevel
@@ -406,26 +361,26 @@ while pass le last_pass
     let heldword = floor(hold0 + 0.5) + 16 * floor(hold1 + 0.5)
     let heldword = heldword + 256 * floor(hold2 + 0.5) + 4096 * floor(hold3 + 0.5)
 
-    let word = 0
-    let shifted = 0
-    let j = 0
-    while j lt 16
-      let sample_time = tserial + j * period
-      unlet serialbit shiftbit
-      meas tran serialbit find v(serial) at=$&sample_time
-      meas tran shiftbit find v(shift) at=$&sample_time
-      let word = 2 * word + (serialbit gt half)
-      let shifted = shifted + (shiftbit gt half)
-      let j = j + 1
-    end
+    let word = heldword
     if tmhold lt half
       echo "Error: the search had ended before the hold cycle"
     end
-    if shifted ne 16
-      echo "Error: SHIFT was low during the code shift"
-    end
-    if word ne heldword
-      echo "Error: the shifted code differs from the code on TRIM"
+
+    if shift_pass gt 0
+      let word = 0
+      let shifted = 0
+      let j = 0
+      while j lt 16
+        let sample_time = tserial + j * period
+        unlet serialbit shiftbit
+        meas tran serialbit find v(serial) at=$&sample_time
+        meas tran shiftbit find v(shift) at=$&sample_time
+        let word = 2 * word + (serialbit gt half)
+        let shifted = shifted + (shiftbit gt half)
+        let j = j + 1
+      end
+      let shift_errors = (shifted ne 16) + (word ne heldword)
+      echo "shift_errors = $&shift_errors"
     end
     echo "search_word = $&word"
 
@@ -434,7 +389,7 @@ while pass le last_pass
       let searched[i] = floor(word / 16 ^ i) - 16 * floor(word / 16 ^ (i + 1))
       let i = i + 1
     end
-    let cycle = search_edge + 21
+    let cycle = last_edge
   end
 
 * ============================================================================
@@ -463,35 +418,27 @@ while pass le last_pass
     let limit = 0.04
     let steps = 7
   end
-  let low_a        = vector(4) * 0 - limit
-  let high_a       = vector(4) * 0 + limit
-  let low_b        = low_a
-  let high_b       = high_a
-  let split_low_a  = low_a
-  let split_high_a = high_a
-  let split_low_b  = low_b
-  let split_high_b = high_b
-  let count_a = vector(4) * 0
-  let count_b = vector(4) * 0
-  let zeros_a = vector(4) * 0
-  let ones_a  = vector(4) * 0
-  let zeros_b = vector(4) * 0
-  let ones_b  = vector(4) * 0
+  let low        = vector(4) * 0 - limit
+  let high       = vector(4) * 0 + limit
+  let split_low  = low
+  let split_high = high
+  let zeros = vector(4) * 0
+  let ones  = vector(4) * 0
 
-* Phase 0 forces Q to 0 and then to 1, which calibrates the coupling, and the
-* other phases force it to 0 once. Once one bisection of an amplifier is done,
-* each read that leaves Q on its side costs one forced read more, so the
-* phase needs at most 3 * steps reads after the forced ones.
-  let forced_reads = 1
+* Phase 0 first forces Q to 0 and then to 1, which calibrates the coupling.
+* Every later read is one bisection step of every amplifier, whatever Q the
+* read before it left.
+  let forced_reads = 0
   if pass eq 0
     let forced_reads = 2
   end
   let reads = 0
-  let busy = 1
-  while (busy gt 0) & (reads lt forced_reads + 3 * steps)
+  while reads lt forced_reads + steps
     if reads lt forced_reads
       let level = vector(4) * 0 - force + 2 * force * reads
-      let tag   = vector(4) * 0
+    else
+      let asked = (low + high) / 2
+      let level = asked / ratio
     end
     let i = 0
     while i lt 4
@@ -544,76 +491,32 @@ while pass le last_pass
     end
     let previous_split = measured
 
-* the read just made, then the next one of each amplifier
-    let i = 0
-    while i lt 4
-      let high = qread[i]
-      if tag[i] eq 1
-        let count_a[i] = count_a[i] + 1
-        if high gt 0
-          let high_a[i] = asked[i]
-          let split_high_a[i] = measured[i]
-          let ones_a[i] = ones_a[i] + 1
+* the bracket of each amplifier, on the asked splits and the measured ones
+    if reads ge forced_reads
+      let i = 0
+      while i lt 4
+        if qread[i] gt 0
+          let high[i] = asked[i]
+          let split_high[i] = measured[i]
+          let ones[i] = ones[i] + 1
         else
-          let low_a[i] = asked[i]
-          let split_low_a[i] = measured[i]
-          let zeros_a[i] = zeros_a[i] + 1
+          let low[i] = asked[i]
+          let split_low[i] = measured[i]
+          let zeros[i] = zeros[i] + 1
         end
+        let i = i + 1
       end
-      if tag[i] eq 2
-        let count_b[i] = count_b[i] + 1
-        if high gt 0
-          let high_b[i] = asked[i]
-          let split_high_b[i] = measured[i]
-          let ones_b[i] = ones_b[i] + 1
-        else
-          let low_b[i] = asked[i]
-          let split_low_b[i] = measured[i]
-          let zeros_b[i] = zeros_b[i] + 1
-        end
-      end
-
-      let tag[i] = 0
-      let level[i] = -force
-      if high gt 0
-        let level[i] = force
-        if count_a[i] lt steps
-          let level[i] = -force
-        end
-        if count_b[i] lt steps
-          let tag[i] = 2
-          let asked[i] = (low_b[i] + high_b[i]) / 2
-          let level[i] = asked[i] / ratio[i]
-        end
-      else
-        let level[i] = -force
-        if count_b[i] lt steps
-          let level[i] = force
-        end
-        if count_a[i] lt steps
-          let tag[i] = 1
-          let asked[i] = (low_a[i] + high_a[i]) / 2
-          let level[i] = asked[i] / ratio[i]
-        end
-      end
-      let i = i + 1
     end
-
     let reads = reads + 1
-    let busy = (vecmin(count_a) lt steps) | (vecmin(count_b) lt steps)
   end
 
 * A bisection that never read both values has no toggle inside its range.
-  if busy gt 0
-    echo "Error: a bisection did not finish within its reads"
-  end
-  if (vecmin(ones_a) eq 0) | (vecmin(zeros_a) eq 0) | (vecmin(ones_b) eq 0) | (vecmin(zeros_b) eq 0)
+  if (vecmin(ones) eq 0) | (vecmin(zeros) eq 0)
     echo "Error: a bisection did not bracket a toggle within $&limit V"
   end
   let i = 0
   while i lt 4
-    let toggle_a[4 * pass + i] = (split_low_a[i] + split_high_a[i]) / 2
-    let toggle_b[4 * pass + i] = (split_low_b[i] + split_high_b[i]) / 2
+    let toggle[4 * pass + i] = (split_low[i] + split_high[i]) / 2
     let i = i + 1
   end
 
@@ -637,28 +540,19 @@ while i lt 4
   let sign_bit  = floor(searched[i] / 8)
   let magnitude = searched[i] - 8 * sign_bit
   let units     = magnitude * (2 * sign_bit - 1)
-  let zero_code = 500 * (toggle_a[i] + toggle_b[i])
-  let trimmed_a = 1000 * toggle_a[4 + i]
-  let trimmed_b = 1000 * toggle_b[4 + i]
-  let worst     = trimmed_a
-  if abs(trimmed_b) gt abs(trimmed_a)
-    let worst = trimmed_b
-  end
-  let previous = trimmed_b - trimmed_a
+  let zero_code = 1000 * toggle[i]
+  let trimmed   = 1000 * toggle[4 + i]
   let code     = searched[i]
   echo "code = $&code"
   echo "trim_units = $&units"
-  echo "offset_mv = $&worst"
-  echo "previous_q_shift_mv = $&previous"
-  if given lt 0
-    echo "offset_zero_code_mv = $&zero_code"
-  end
-  if (i eq 0) & (given lt 0)
+  echo "offset_mv = $&trimmed"
+  echo "offset_zero_code_mv = $&zero_code"
+  if i eq 0
     echo "offset_untrimmed_mv = $&zero_code"
   end
   if step_pass gt 0
     let further = stepped[i] - 8 * floor(stepped[i] / 8)
-    let moved   = 500 * (toggle_a[8 + i] + toggle_b[8 + i]) - (trimmed_a + trimmed_b) / 2
+    let moved   = 1000 * toggle[8 + i] - trimmed
     let step_mv = moved / ((further - magnitude) * (2 * sign_bit - 1))
     echo "step_mv = $&step_mv"
   end

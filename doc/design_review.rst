@@ -97,13 +97,21 @@ it says otherwise.
        to 5.0 mV, range at least 28 mV a side.
      - ``trim`` at ``ss``, 40 samples in CI: untrimmed sigma 4.45 mV on
        amplifier 0 (4.69 mV over all 160 amplifiers), against the 6 mV
-       budget. The per-group referral has not been run.
+       budget. ``offset_referral`` at ``ss``, nominal, one run a group
+       (see Offset referral, section 4): the groups sum to 3.36 mV, with
+       the input pair at 2.44 mV, the NMOS latch pair at 2.27 mV and every
+       other group under 0.4 mV. The referral needed reltol 1e-5, because
+       at the default the toggle point followed the time step. The
+       ``trim`` bench still runs at the default, so the CI figures above
+       have not been repeated at the tighter tolerance.
    * - R8
      - DRC and LVS cannot run in a configuration of kind models.
      - serious
      - ``sense_bank`` gets its own configuration of kind analog once drawn.
-     - Open. ``sense_bank`` is not drawn, and ``signoff/pending`` lists the
-       layout and its configuration.
+     - ``signoff run signoff/sense_bank.toml`` runs drc, lvs, pex and the
+       ``sense_delay`` row on the extraction of the drawn bank, and ends
+       SIGNOFF PASS. The planted fault ``trim_drain_open`` is caught by lvs
+       (``doc/layout-sense-bank.rst``).
    * - R9
      - A fault that both the model and the transistors carry cannot fail the
        model's agreement.
@@ -178,31 +186,176 @@ was run and what was changed.
        offset depends on the previous read.
      - Each amplifier output drives a matched inverter, and the latch (NOR,
        on the inverted signals) sits behind them.
-     - ``trim`` bench: the trimmed offset is measured after a read of 0 and
-       after a read of 1, and the worse is reported. At ``ss``, 40 samples
-       in CI, the two differed by at most 0.75 mV. The bank alone, fed through a
-       stiffer source in the ``sense`` bench, showed 2.3 to 2.7 mV.
+     - ``trim`` bench, until the cost was cut: the trimmed offset was
+       measured after a read of 0 and after a read of 1, and the worse was
+       reported. At ``ss``, 40 samples in CI, the two differed by at most
+       0.75 mV, under one last bracket of the bisection, so the bench now
+       bisects once with either previous Q ("Simulation cost", section 3).
+       The bank alone, fed through a stiffer source in the ``sense`` bench,
+       showed 2.3 to 2.7 mV. On the drawn bank's extraction the search and
+       the bisection disagree by several mV (section 4, D6), and the
+       previous-read dependence there has not been measured apart.
 
 3. Simulation time
 ------------------
 
-The table lists the time of single runs in the whole ``signoff run`` made by
-``.ci/run`` in a clean clone, taken from the file times of each run's folder.
-The run kept all 8 cores busy with one ngspice thread each, so each figure
-is close to that run's CPU time. The whole run took 60 min of wall time and
-420 min of CPU time, against the plan's 35 min and the aim of 30 min.
+The first CI run took 60 min of wall time and 420 min of CPU time on 8
+cores, and a rerun of that main on an idle 8-core machine about 490
+CPU-minutes, two thirds of it in the 40 trim samples. The levers measured since, the figures before and after each, and
+the CPU time and peak memory of every kind of run are in "Simulation cost".
+A whole ``.ci/run`` of commit 57dd6fe printed 245 CPU-minutes against the
+budget of 180, and
+``signoff/pending`` lists the budget until it is met.
 
-============================= ======= ==================== ================
-Run                           Count   Time each            Plan
-============================= ======= ==================== ================
-Pattern, 66 cycles            11      388 to 527 s         10 min
-Checkerboard, 144 cycles      1       780 s                20 min
-Bitcell, one sample           1,000   2.6 to 6.4 s         1.5 s
-Trim, one sample              40      364 to 470 s         90 s
-Standby                       1       25 s                 3 min
-============================= ======= ==================== ================
+4. Findings while closing the corners
+-------------------------------------
 
-The trim and bitcell samples cost three to four times the plan, so those two
-benches take most of the run. The trim bench runs 20 transients a sample:
-three bisections of seven, six and six runs, and the search with its
-shift-out.
+The first cut met every transistor row on the schematic. The review of it,
+and the work that followed, found the cases below. Each is listed with what
+was run and what stands open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - The sign-off run cost about 420 to 490 CPU-minutes, so a CI machine
+       with two cores could not finish it in 120 minutes.
+     - Trim bench bisecting inside one transient, once per amplifier and
+       phase, with the code shift-out in a run of its own. KLU on the
+       switching whole-macro decks, and a 10 mV SNM sweep step.
+     - "Simulation cost", with every lever measured on one bench at one
+       corner and the figures before and after. ``.ci/run`` of commit
+       57dd6fe printed 245 CPU-minutes against 180, and ``signoff/pending`` lists the budget.
+   * - D2
+     - No bench raised TM with the row decoder present, so a wordline that
+       rises in trim mode would have passed every row.
+     - The ``trim_mode`` bench runs eight trim-mode accesses on the whole
+       macro among writes and reads.
+     - Rows ``trim_mode_wordline``, ``trim_mode_data`` and
+       ``trim_mode_sign`` at all five corners in CI. With TMLB of the WLEN
+       gate tied high in a scratch copy, the bench at ``tt`` gave a
+       wordline peak of 1833 mV and 8 sign errors ("Trim mode", section 5).
+   * - D3
+     - ``read_split`` holds a typed copy of the wordline-to-SAE delay, which
+       could drift from the macro's.
+     - Project row ``wl_to_sae``: ``pattern.wl_to_sae_ns`` at
+       ``slow_n_cold``, 1.5 V, at least 1.14 ns.
+     - Row ``wl_to_sae`` in CI.
+   * - D4
+     - The ``standby`` bench left the output latches free, and at ``tt``,
+       1.8 V, the solver put them at their symmetric point (171.8 uA).
+     - Each latch starts in the state of a read of 0x5.
+     - ``standby`` at ``tt`` then gave 0.033 uA (note "Output latches at
+       mid-rail in the standby bench").
+   * - D5
+     - The drawn bank missed ``sense_delay`` on its extraction (up to 2.19
+       ns at ``ss``), then standby at ``ff`` rose to 3.13 uA when the latch
+       was widened to make up for it.
+     - Compact local wiring of the core and of the latch row, high-Vt
+       pull-ups where the delay allows.
+     - ``signoff run signoff/sense_bank.toml``: SIGNOFF PASS, worst delay
+       1.25 ns at ``ss``. ``standby`` at ``ff`` on the extraction 2.37 uA
+       (notes on the extracted sense bank and on the latch leakage).
+   * - D6
+     - The drawn bank had a systematic offset of about -20 mV from SAE
+       coupling unequally to the two output crossovers.
+     - VDD shields beside both crossovers.
+     - ``trim_direction`` on the extraction: +0.25 to +3.25 mV at four
+       corners. ``trim`` on the extraction at ``ss``, 4 samples, seed 1,
+       at the default tolerances (D9): trimmed offsets -5.40 to -1.17 mV,
+       every one negative. Not rerun at ``trtol=1``. Open until the macro
+       runs on the extraction (note "Systematic offset of the drawn sense
+       bank").
+   * - D7
+     - The trim step falls with supply and temperature. With the first unit,
+       a forced 15 mV split searched at ``ff``, 1.95 V, 70 C ended at full
+       scale with 6.7 mV corrected.
+     - A unit with its gate tied high and a switch at its source, on branch
+       ``trim-unit``, not merged.
+     - Open. Section 5 gives the independent review of the new unit.
+   * - D8
+     - The ``trim_direction`` bench judges Q 1.3 ns after SAE at ``ss``,
+       before a latch with a small input has resolved, so its ``ss`` figure
+       mixes the offset with the latch's speed.
+     - Not changed yet. The bench is a design bench that no row reads.
+     - Open.
+   * - D9
+     - The ``trim`` bench ran at ngspice's default tolerances, at which one
+       time step could span the SAE edge and the decision. On two samples
+       at ``ss`` six of eight code-zero offsets moved by up to 12.3 mV at
+       ``trtol=1``.
+     - The ``trim`` deck sets ``trtol=1``, as ``trim_mode`` already did.
+     - Rows ``offset_trimmed`` and ``offset_untrimmed`` in CI. The
+       trimmed-offset, step and untrimmed-sigma figures of R1, R2, R7, C2
+       and C4 were made at the default tolerances and are withdrawn (note
+       "Amplifier decisions lost to the time step", section 4).
+
+5. Review of the source-switched trim unit
+------------------------------------------
+
+The trim unit proposed for D7 has its gate tied to VDD and a minimum switch
+at its source, driven by its own inverter. Before it was drawn, it was
+reviewed against the specification by a reader who had no part in it, from
+the netlist and notes on branch ``trim-unit`` and one ``trim_step`` run at
+``ff``. The verdict was "blocking findings". The table lists each finding
+and what has been run since on that branch, where the unit is now 0.42/1.6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 50
+
+   * - #
+     - Finding
+     - Severity
+     - Status
+   * - T1
+     - No figure showed the step, the weights or the full scale of the new
+       unit at any corner.
+     - blocking
+     - Measured on the read path with nominal devices (``trim_step``):
+       step 4.75 mV at ``ss`` and 7.44 mV at ``ff``, full scale 33.1 to
+       52.1 mV, against four untrimmed sigma of 21.1 to 24.3 mV. Weights
+       at ``ss`` of 4.26, 8.95 and 18.26 mV for codes 1, 2 and 4.
+   * - T2
+     - The ``trim_step`` bench could not measure the step at ``ff``: the
+       split step was still settling at SAE, and its bisection bounds were
+       kept in asked volts.
+     - should fix
+     - Fixed on the branch: ``tstep`` 0.6 ns at 1.95 V, bounds on the
+       measured split, and ``trtol=1``, because one default time step
+       could span the SAE edge and the decision.
+   * - T3
+     - The tied-high units form a channel on every read, estimated at 0.4
+       pJ, against 0.37 pJ left under the 4 pJ read energy.
+     - blocking until measured
+     - With the 0.42/0.9 unit, ``checkerboard`` at ``tt`` on the schematic
+       gave 3.88 pJ (3.63 pJ with the first unit). Not measured with the
+       0.42/1.6 unit, whose gate area is larger.
+   * - T4
+     - The units load XP and XN at every code, and a charge term remains.
+     - should fix
+     - Not measured. The ``sense`` bench has not run with the new unit.
+   * - T5
+     - A deselected unit's source floats, so a read just after a code
+       change sees a state that a static code does not.
+     - should fix
+     - Not measured.
+   * - T6
+     - A code searched at 1.5 V may overcorrect at 1.95 V.
+     - should fix
+     - ``trim`` at ``tt``, 3 samples: searched at 1.5 V and 27 C, the
+       residual stayed within -5.09 to +3.34 mV over 1.5 to 1.95 V and 0
+       to 70 C. Only two of the twelve amplifiers used any unit.
+   * - T7 to T11
+     - Notes on sign and weights, standby with nonzero codes, the timing of
+       the code before SAE, layout placement, and what the tester needs.
+     - note
+     - Sign and weights agree with the runs above. The others are open.
+
+The unit is therefore neither drawn nor merged. ``signoff/pending`` lists
+the trim step over the corners until it is.
