@@ -142,7 +142,9 @@ The table below gives the ``trim`` bench at ``ss``, 1.5 V, 0 C, on 4 mismatch
 samples, from the command below. The search runs through the trim logic in
 trim mode, and each offset is found afterwards by bisection in read mode. The
 trimmed offset is the worse of the toggle splits after a read of 0 and after
-a read of 1.
+a read of 1. This run, and the drift runs of section 3.4, used the trim
+bench of commit 5127b3c, before it was merged with the bench that bisects
+once inside one transient (note "Simulation cost", section 2).
 
 .. code-block:: text
 
@@ -185,7 +187,9 @@ samples (seed 1, sample seeds 10001 to 10003) with the ``trim`` bench. The
 first run searches at 1.5 V, 27 C and prints each sample's code word. The
 other runs read the same samples with those words given in place of the
 search, at 1.5 and 1.95 V and at 0, 27 and 70 C. The runs at 1.95 V start
-the split step at 0.6 ns (section 3.5). The commands were as follows.
+the split step at 0.6 ns (section 3.5). The given words were parameters of
+the bench of commit 5127b3c and are not part of the present ``trim`` bench.
+The commands were as follows.
 
 .. code-block:: text
 
