@@ -40,8 +40,8 @@ BUS_PITCH   = 450    # metal-1 buses above and below a device
 STUB_PITCH  = 520    # metal-2 stubs in a row
 TRACK_PITCH = 660    # metal-3 tracks in a channel, wider than the rule for less coupling
 SLOT_MARGIN = 400    # diffusion to the edge of its slot, clears a neighbouring n-well
-UNIT_WIDTH  = 2400   # trim unit, with room for a series switch
-UNIT_GAP    = 5800   # between the two unit groups, holds the tail device under the pair
+UNIT_WIDTH  = 2400   # trim unit, S strip to D strip
+UNIT_GAP    = 6400   # holds the tail device; the inner S strips fall on the pair's outer ones
 
 
 def snap(value):
@@ -327,13 +327,12 @@ def tap_rail(canvas, net, x1, x2, y1, y2, skip=()):
 
 
 def draw_trim_unit(layout):
-    """One trim unit: its gate inverter and its unit device.
+    """One trim unit: the switch driver, the unit and its source switch.
 
-    VDD is the bottom rail and VSS the middle one, so that the unit device
-    above sits next to its substrate tap. ENB leaves on metal 2 at the
+    VDD is the bottom rail and VSS the middle one, so that the unit devices
+    above sit next to their substrate tap. ENB leaves on metal 2 at the
     bottom edge. S and D end on metal-1 pads at the top, under the tail and
-    drain lines of the amplifier. The strip right of the unit device is kept
-    free for a switch in series with it.
+    drain lines of the amplifier.
     """
     canvas = Canvas(layout, "sense_bank_trim_unit")
     width = UNIT_WIDTH
@@ -378,21 +377,46 @@ def draw_trim_unit(layout):
     canvas.via1(1440, g_p)
     canvas.mirror = None
 
-    # unit device, its gate from the inverter
-    unit = Mos("XM1", "n", 420, 900, ["S", "D"], ["G"])
-    contacts = unit.draw(canvas, 300, UNIT_Y)
-    canvas.box("nsdm", 0, UNIT_Y - 125, width, UNIT_Y + 420 + 125)
-    g_unit = unit.gate_y(UNIT_Y, "G")
-    canvas.box("met1", contacts[("gate", "G")][0] - 205, g_unit - 145, 1645, g_unit + 145)
+    # Unit XM1 and its source switch XM2 on one diffusion, S | XM2 | MID |
+    # XM1 | D. The S and D strips are centred on the cell edges, so that
+    # neighbours placed mirrored share them.
+    y0, w = UNIT_Y, 420
+    s_x, d_x = 0, width
+    switch = (170, 320)
+    unit = (630, width - 170)
+    canvas.box("diff", s_x - 170, y0, d_x + 170, y0 + w)
+    canvas.box("nsdm", s_x - 295, y0 - 125, d_x + 295, y0 + w + 125)
+    pins = {}
+    for net, x, pad in (("S", s_x, y0 + w + 310), ("D", d_x, y0 + w + 310 + BUS_PITCH)):
+        bottom = y0 + (w - 170) // 2
+        canvas.box("licon", x - 85, bottom, x + 85, bottom + 170)
+        canvas.box("li", x - 85, bottom - 80, x + 85, pad + 85)
+        canvas.mcon(x, pad)
+        canvas.box("met1", x - 205, pad - 145, x + 205, pad + 145)
+        pins[net] = (x, pad)
+
+    # Gates, contacts below the diffusion. The switch contact sits 20 nm
+    # towards MID, so that it clears the contact of the mirrored neighbour
+    # across the shared S strip.
+    g_unit = y0 - 405
+    for x1, x2 in (switch, unit):
+        canvas.box("poly", x1, y0 - 240, x2, y0 + w + 130)
+    contact = {"G": (switch[0] + switch[1]) // 2 + 20, "VDD": 1960}
+    for net, x in contact.items():
+        canvas.box("poly", x - 135, y0 - 570, x + 135, y0 - 240)
+        canvas.box("licon", x - 85, g_unit - 85, x + 85, g_unit + 85)
+        canvas.box("li", x - 85, y0 - 575, x + 85, y0 - 235)
+        canvas.mcon(x, g_unit)
+    canvas.box("npc", 0, y0 - 590, contact["VDD"] + 185, y0 - 220)
+
+    # G from the inverter, VDD up from the inverter's supply bus
+    canvas.box("met1", contact["G"] - 115, g_unit - 145, 1600, g_unit + 145)
     canvas.via1(1440, g_unit)
     canvas.stub(1440, UNIT_FLIP - g_p - 160, g_unit + 160)
+    canvas.box("met1", 1800, g_unit - 145, 2120, g_unit + 145)
+    canvas.via1(1960, g_unit)
+    canvas.stub(1960, UNIT_FLIP - vdd - 160, g_unit + 160)
 
-    # source and drain pads
-    pins = {}
-    for net in ("S", "D"):
-        x, y = contacts[("strip", net)][0], unit.strip_y(UNIT_Y, net)
-        canvas.box("met1", x - 205, y - 145, x + 205, y + 145)
-        pins[net] = (x, y)
     pins["ENB"] = (400, 0)
     rails = {net: (UNIT_FLIP - y2, UNIT_FLIP - y1) for net, (y1, y2) in rails.items()}
     return canvas.cell, pins, rails
@@ -667,7 +691,7 @@ def input_pair():
 # centroid in the middle of the group.
 UNIT_ORDER = ["2A", "1A", "2B", "0", "2C", "1B", "2D"]
 SELECT_NETS = ["SIGN", "SIGNB", "MAG0", "MAG1", "MAG2"]
-SELECT_SHIFT = -300  # keeps the enable columns of the select gates clear of the unit stubs
+SELECT_SHIFT = 435   # keeps the enable columns of the select gates clear of the unit stubs
 EDGE = 1200         # amplifier edge to the outer unit, room for the supply spines
 
 
@@ -733,18 +757,22 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     # ------------------------------------------------------------------
     y_unit = enable_y[2] + 700
     pin_x = {}
+    reflect = db.Trans(db.Trans.M90, 2 * axis, 0)
     for k, name in enumerate(UNIT_ORDER):
+        # every second unit is mirrored, so neighbours share their S or D
+        # strip; the S strip of P2A faces the axis
         x0 = axis - UNIT_GAP // 2 - (k + 1) * UNIT_WIDTH
-        canvas.cell.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(x0, y_unit)))
-        canvas.cell.insert(db.CellInstArray(unit_cell.cell_index(),
-                                            db.Trans(db.Trans.M90, mirrored(x0), y_unit)))
-        for pin, (px, _) in unit_pins.items():
-            pin_x.setdefault((pin, "P"), []).append(x0 + px)
-            pin_x.setdefault((pin, "N"), []).append(mirrored(x0 + px))
+        if k % 2 == 0:
+            left = db.Trans(db.Trans.M90, x0 + UNIT_WIDTH, y_unit)
+        else:
+            left = db.Trans(x0, y_unit)
         bit = int(name[0])
-        enable_x.setdefault(f"ENP{bit}", []).append(x0 + unit_pins["ENB"][0])
-        enable_x.setdefault(f"ENN{bit}", []).append(mirrored(x0 + unit_pins["ENB"][0]))
-        for x in (x0 + unit_pins["ENB"][0], mirrored(x0 + unit_pins["ENB"][0])):
+        for side, trans in (("P", left), ("N", reflect * left)):
+            canvas.cell.insert(db.CellInstArray(unit_cell.cell_index(), trans))
+            for pin, point in unit_pins.items():
+                pin_x.setdefault((pin, side), []).append((trans * db.Point(*point)).x)
+            x = (trans * db.Point(*unit_pins["ENB"])).x
+            enable_x.setdefault(f"EN{side}{bit}", []).append(x)
             canvas.stub(x, enable_y[bit] - 185, y_unit + 160)
             canvas.via2(x, enable_y[bit])
     for net, xs in enable_x.items():
@@ -780,11 +808,15 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     # ------------------------------------------------------------------
     pair = input_pair()
     pair_x = axis - pair.width // 2
+    assert axis - UNIT_GAP // 2 == pair_x + STRIP // 2
     lines = {"TAIL": y_tail, "XP": y_drain, "XN": y_xn}
     pair_buses = place(canvas, pair, pair_x, y_core, flipped=True, rails=lines)
     latch_n1 = Mos("XLN1", "n", 2000, 300, ["XP", "OUTN", "XP"], ["OUTP", "OUTP"])
     latch_n2 = Mos("XLN2", "n", 2000, 300, ["XN", "OUTP", "XN"], ["OUTN", "OUTN"])
-    ln1_x = pair_x - 500 - latch_n1.width
+    # XLN1 stands 420 nm from the pair, so that its outer XP strip clears the
+    # drain strip of P2A and P1A by the mcon spacing
+    ln1_x = pair_x - 420 - latch_n1.width
+    assert ln1_x + STRIP // 2 - (axis - UNIT_GAP // 2 - UNIT_WIDTH) >= 360
     ln2_x = mirrored(ln1_x) - latch_n2.width
     ln1 = place(canvas, latch_n1, ln1_x, y_core, flipped=True,
                 rails={"XP": y_drain, "OUTN": y_out})
