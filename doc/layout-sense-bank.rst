@@ -11,7 +11,7 @@ Sense bank layout
 ``sense_bank`` is drawn by ``scripts/draw_sense_bank.py`` with ``klayout.db``
 on the SKY130 GDS layers, and ``make layout`` writes
 ``build/gds/sense_bank.gds``. The bank is four copies of one amplifier cell,
-``sense_bank_amp``, placed side by side, 167.20 x 35.57 um in all. Each
+``sense_bank_amp``, placed side by side, 169.60 x 35.57 um in all. Each
 amplifier holds the devices of one ``sense_bank_amp`` of the schematic, with
 its 14 trim units as instances of the subcell ``sense_bank_trim_unit``.
 
@@ -23,7 +23,7 @@ its 14 trim units as instances of the subcell ``sense_bank_trim_unit``.
 2. Floorplan
 ------------
 
-An amplifier cell is 41.80 um wide and is built in bands, listed below from
+An amplifier cell is 42.40 um wide and is built in bands, listed below from
 the bottom up.
 
 ===== ========================================= ==================================
@@ -53,6 +53,14 @@ units. XP runs on one line from the left units through the pair. XN takes a
 second line through the pair and steps down to the drain line of the right
 units beside XLN2. XTAIL stands under the pair, between the two unit groups,
 and its SAE gate reaches the SAE line through a metal-4 strap on the axis.
+
+The two unit groups are 6.40 um apart, so the S strip of the innermost unit
+on each side lies exactly under the outer TAIL strip of the pair, and both
+reach the TAIL line through the same contact. Any other place within the
+pair's strip pitch leaves the two li straps closer than the li spacing. The
+NMOS latch pair stands 0.42 um from the input pair, so that the outer XP
+(XN) strip of XLN1 (XLN2) clears the nearest unit drain strip by the mcon
+spacing.
 
 The PMOS band faces the NMOS band gate to gate. Each latch drain node has one
 metal-2 column (OUTN left, OUTP right) from its line in band 4 through the
@@ -120,50 +128,102 @@ Place  Left (XP side)    Right (XN side)
 7      P2D               N2D
 ====== ================= =================
 
+Every second unit is mirrored, so that neighbours share their S or D strip.
+The units at places 1, 3, 5 and 7 (weight 4) therefore conduct towards the
+axis and those at places 2, 4 and 6 (weights 2 and 1) away from it. Each
+unit on the right is the mirror image of its partner on the left, so the
+two sides stay alike in orientation as well as in place.
+
 4. Trim unit
 ------------
 
 The trim unit is drawn by ``draw_trim_unit()`` in
 ``scripts/draw_sense_bank.py`` and nowhere else. It is the subcell
-``sense_bank_trim_unit``, 2.40 um wide, with its gate inverter (XP1, XN1)
-drawn upside down at the bottom and its unit device XM1 at the top, next to
-the VSS rail that taps it. ENB enters on metal 2 at the bottom edge. S and D
-end on metal-1 pads under the TAIL and XP (or XN) lines of the amplifier.
-About 0.45 um of diffusion room is left right of XM1, so a switch in series
-with it can be added in that function alone, keeping the pads and the width.
+``sense_bank_trim_unit``, 2.40 um wide from the middle of its S strip to the
+middle of its D strip. Its switch driver (XP1, XN1) is drawn upside down at
+the bottom. Above the VSS rail that taps them, the unit XM1 (0.42/1.6) and
+its source switch XM2 (0.42/0.15) share one diffusion, in the order S, XM2,
+an uncontacted MID strip of 0.31 um, XM1 and D. The gate contacts are below
+the diffusion. G reaches XM2 on metal 1 from the driver's metal-2 column,
+and a second metal-2 column carries VDD from the driver's supply bus to the
+gate of XM1. The contact of XM2 sits 20 nm off its gate towards MID, so that
+it clears the contact of the mirrored neighbour across the shared S strip.
+ENB enters on metal 2 at the bottom edge. S and D end on metal-1 pads under
+the TAIL and XP (or XN) lines of the amplifier.
 
-5. Wiring loads
----------------
+5. Wiring and junction loads
+----------------------------
 
 The wiring capacitance of amplifier 0, summed from the capacitors of the
 extraction that ``signoff extract signoff/sense_bank.toml sense_bank``
 writes, is given below for the first drawing, for the redrawn core with the
-old latch row, and for the present drawing. SAE and EQB are bank-wide.
+old latch row, for the drawing with the old trim unit and the crossover
+shields (commit 62f6221, extracted against the schematic of its unit), and
+for the present drawing. SAE and EQB are bank-wide. The last two columns
+come from ``python3 scripts/net_loads.py build/extracted/sense_bank.spice``
+with the net names of amplifier 0 (``xa0_tail`` and so on).
 
-============== ============ =========== ==========
-Net            First (fF)   Core (fF)   Now (fF)
-============== ============ =========== ==========
-TAIL           50.3         13.3        13.4
-XP             29.6         7.7         7.6
-XN             30.8         7.0         7.0
-OUTN           15.3         8.3         6.1
-OUTP           15.1         8.4         6.2
-OUTN to OUTP                2.4         1.3
-SETQ           3.5          3.7         1.5
-RSTQ           4.2          4.5         1.3
-QL             5.4          5.4         1.2
-QB             6.6          6.5         2.1
-Q0             2.5          2.2         0.8
-SAE            48.6         30.6        30.9
-EQB            25.2         22.9        23.2
-All wiring     1174         732         684
-============== ============ =========== ==========
+============== ============ =========== ============ ==========
+Net            First (fF)   Core (fF)   Old unit     Now (fF)
+                                        (fF)
+============== ============ =========== ============ ==========
+TAIL           50.3         13.3        13.5         12.5
+XP             29.6         7.7         7.8          7.5
+XN             30.8         7.0         7.1          6.8
+OUTN           15.3         8.3         6.8          6.8
+OUTP           15.1         8.4         6.8          6.8
+OUTN to OUTP                2.4         1.2          1.2
+SETQ           3.5          3.7         1.5          1.5
+RSTQ           4.2          4.5         1.3          1.3
+QL             5.4          5.4         1.2          1.2
+QB             6.6          6.5         2.1          2.1
+Q0             2.5          2.2         0.8          0.8
+SAE            48.6         30.6        34.7         34.9
+EQB            25.2         22.9        23.2         23.4
+All wiring     1174         732         705          750
+============== ============ =========== ============ ==========
 
 TAIL, XP and XN are at about a quarter of their first load. The latch nodes
 fell to about a third when the slot row gave way to the compact row, and Q0
 lost its metal-3 track. OUTN and OUTP each still cross the axis once on
 metal 3, and the shorter crossings three tracks apart halved their mutual
-capacitance. The OUTN to OUTP row is part of both nets' totals.
+capacitance. The OUTN to OUTP row is part of both nets' totals. The new
+unit added 45 fF of wiring in all, but 59 fF of it is on VDD and 14 fF on
+VSS (the VDD columns to the unit gates and the wider cell), which do not
+swing. TAIL, XP and XN lost 0.2 to 1.0 fF each, since the shared strips
+shorten their lines and pads.
+
+The n-diffusion of the nodes that swing on every read is given below, as
+the sums of ``ad`` and ``as`` (area) and of ``pd`` and ``ps`` (perimeter)
+over the devices of amplifier 0, from the same script. The schematic column
+sums the values written beside its devices. The p-diffusion did not change
+(0.14 um2 on TAIL, 0.34 um2 on XP and XN, 1.36 um2 on OUTN and OUTP).
+
+======= ================== ================== ==================
+Net     Schematic          Old unit           Now
+        (um2, um)          (um2, um)          (um2, um)
+======= ================== ================== ==================
+TAIL    9.83, 77.6         18.11, 135.4       16.39, 117.2
+XP      5.49, 43.1         4.40, 33.4         3.97, 28.8
+XN      5.49, 43.1         4.40, 33.4         3.97, 28.8
+OUTN    1.16, 8.6          0.68, 4.7          0.68, 4.7
+OUTP    1.16, 8.6          0.68, 4.7          0.68, 4.7
+======= ================== ================== ==================
+
+The shared strips took 0.43 um2 from XP and from XN, and 0.86 um2 from
+TAIL, where the units of both sides meet. The drawn
+TAIL diffusion is 8.96 um2 (7.14 on the pair, 0.68 on XTAIL and 1.14 on the
+unit S strips), but the extraction carries it twice. Magic writes the whole
+net's diffusion, 8.96 um2 and 63.6 um, once more as the source of one of
+the two shorted dummies at the ends of the input pair, on top of the share
+that each device gets. LVS drops the dummies, but they stay in the netlist
+that the benches simulate. At the kit's junction capacitance this copy is
+worth about 14 fF with TAIL at ground and 9 fF at 1.8 V, on a node that
+swings on every read. Dummies whose diffusion is off TAIL would remove it, but the
+diffusion must still run on past the outer fingers, which are both XIN1
+fingers, or XIN1 loses the diffusion length that XIN2 keeps. One way is to
+draw the two fingers of XTAIL at the ends of the pair in place of the
+dummies, with a VSS path to the ends of the pair. This has not been drawn.
 
 6. Results
 ----------
@@ -176,30 +236,35 @@ Check                       Result
 =========================== ============================================
 DRC, kit KLayout deck       pass, no violation
 DRC, Magic full rules       pass, no violation
-LVS, Magic and netgen       pass, 388 devices and 32 ports
-Area                        5995.0 um2
-Wiring capacitance          684 fF
+LVS, Magic and netgen       pass, 444 devices and 32 ports
+Area                        6081.0 um2
+Wiring capacitance          750 fF
 Planted fault               trim_drain_open caught by LVS
 =========================== ============================================
 
-The sense delay, SAE rise to Q over the eight timed reads, is given below.
-The extracted figures come from
-``signoff sim signoff/sense_bank.toml sense --corner C --samples 0 -j 1``
-and the schematic figures from the same command with ``--schematic``. The
-limit is 1.4 ns at every corner.
+The sense delay, SAE rise to Q over the timed reads, is given below. The
+extracted figures are the values of that run at each corner, and the
+schematic figures come from
+``signoff sim signoff/sense_bank.toml sense --corner C --samples 0 -j 1 --schematic``.
+The limit is 1.4 ns at every corner.
 
 ============= ===== ============== ============== ========
 Corner        VDD   Extracted (ns) Schematic (ns) Status
 ============= ===== ============== ============== ========
-tt            1.8   0.57 to 0.61   0.42 to 0.43   met
-ss            1.5   1.17 to 1.25   0.82 to 0.83   met
-ff            1.95  0.44 to 0.45   0.31 to 0.33   met
-fast_n_hot    1.5   0.86 to 0.95   0.64 to 0.64   met
-slow_n_cold   1.5   0.94 to 1.01   0.67 to 0.68   met
+tt            1.8   0.63 to 0.64   0.46 to 0.47   met
+ss            1.5   1.29 to 1.30   0.89 to 0.90   met
+ff            1.95  0.48 to 0.49   0.35 to 0.36   met
+fast_n_hot    1.5   0.97 to 0.98   0.70 to 0.70   met
+slow_n_cold   1.5   1.03 to 1.04   0.72 to 0.74   met
 ============= ===== ============== ============== ========
 
-The margin at ``ss`` is 147 ps, on the reads where Q falls, which pass
-through both NOR gates of the SR latch. Before the latch row was redrawn,
-the wider latch met the row with about 10 ps and raised the standby current
-at ``ff`` over its limit (Standby current of the wider SR latch, section 2).
-The first drawing missed the row (``doc/failure-sense-bank-extracted.rst``).
+The margin at ``ss`` is 104 ps. The drawing with the old unit (commit
+62f6221, against the schematic of its unit) gave 1.21 to 1.22 ns extracted
+and 0.82 to 0.83 ns on the schematic at ``ss`` with the same commands, a
+margin of 185 ps. The new unit loads XP and XN with the channel of XM1 at
+every code (Offset trim of the sense amplifier, section 2), so 70 ps of the
+81 ps lost are in the schematic, and the extraction adds 0.39 ns to the
+schematic against 0.38 ns before. Before the latch row was redrawn, the wider
+latch met the row with about 10 ps and raised the standby current at ``ff``
+over its limit (Standby current of the wider SR latch, section 2). The first
+drawing missed the row (``doc/failure-sense-bank-extracted.rst``).
