@@ -22,9 +22,16 @@ with a ``sense_bank`` layout key in a scratch copy of the configuration.
 Not found yet. The bank's extracted wiring is 705 fF in all, of which SAE
 carries about 35 fF across the bank, and the difference of 0.6 pJ a read
 is more than its switched wiring alone accounts for at 1.8 V. The
-extracted junction areas of the drawn devices have not been compared with
-the ``ad`` and ``as`` of the schematic, and the ``energy`` bench, which
-splits the energy by block, has not been run on the extraction.
+``energy`` bench, which splits the energy by block, has not been run on the
+extraction.
+
+The junction areas were compared with ``scripts/net_loads.py``. TAIL of
+each amplifier carries 16.4 um2 of n-diffusion in the extraction of the
+source-switched unit (18.1 um2 with the old unit) against 9.8 um2 in the
+schematic, because Magic writes the whole net's diffusion a second time on
+one of the shorted TAIL dummies of the input pair. The copy is worth 9 to
+14 fF a TAIL, on a node that swings on every read (Sense bank layout,
+section 5). Its share of the 0.6 pJ has not been simulated.
 
 3. Fix
 ------
