@@ -282,8 +282,19 @@ was run and what stands open.
      - The ``trim_direction`` bench judges Q 1.3 ns after SAE at ``ss``,
        before a latch with a small input has resolved, so its ``ss`` figure
        mixes the offset with the latch's speed.
-     - Not changed yet. The bench is a design bench that no row reads.
-     - Open.
+     - The bench sets ``trtol=1`` and judges Q at the end of a 6 ns sense
+       window. The old judge time lay 1.58 ns after SAE passed half VDD at
+       ``ss``, where reads near the toggle split took up to 4.18 ns, and
+       four had not resolved within the window. A copy with a 16 ns window
+       resolved every read within 7.6 ns and gave the same figures. The
+       old bench gave 3.5 and 3.0 mV at ``ss``, the new one 3.13 mV for
+       each sign.
+     - Fixed. Row ``trim_direction`` at all five corners, ``signoff sim
+       signoff/gamsram.toml trim_direction --corner C --samples 0 --seed 1
+       -j 1`` on the schematic: each sign corrects 3.13 mV at ``ss`` to
+       21.25 mV at ``ff`` at full scale. The planted fault
+       ``trim_select_swapped`` fails it at every corner ("Offset trim of
+       the sense amplifier", section 3.7).
    * - D9
      - The ``trim`` bench ran at ngspice's default tolerances, at which one
        time step could span the SAE edge and the decision. On two samples

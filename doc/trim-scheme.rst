@@ -272,3 +272,66 @@ Step a unit at 1.95 V                       6.25 mV (``tt``), 7.4 mV (``ff``, 70
 A search at another temperature was not simulated. In section 3.4 the
 residual moves by at most 2.25 mV between 0 and 70 C at a fixed supply, and
 by at most 1.78 mV between 1.5 and 1.95 V at a fixed temperature.
+
+3.7 Direction on the bank alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The project row ``trim_direction`` requires a full-scale code of either sign
+to move the toggle split the expected way by at least 1 mV at every corner.
+Its bench drives ``sense_bank`` alone with nominal devices, each input
+through 3 kOhm, 30 fF and 1 kOhm. Amplifiers 0 and 3 carry code 0, amplifier 1 code
++7 and amplifier 2 code -7. The toggle split after a read of 0 is found by
+bisection to a 0.125 mV bracket, and Q is judged at the end of a 6 ns sense
+window. The correction is the toggle split of a full-scale amplifier less the
+mean of the two code-zero amplifiers, positive when the sign acts the right
+way. The limit lies above the bracket and below the least correction
+measured.
+
+The table below gives one run a corner on the schematic, from the command
+below with C the corner. The slowest decision is the longest time from SAE
+passing half VDD to the two amplifier outputs lying half VDD apart, among
+the reads that resolved in the window.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml trim_direction --corner C --samples 0 --seed 1 -j 1
+
+===============  ======  =======  =======  ==============  =========
+Corner           Code 0  +7       -7       Slowest (ns)    Undecided
+===============  ======  =======  =======  ==============  =========
+``tt``           0.04    14.00    14.13    1.10            0
+``ss``           0.04    3.13     3.13     4.18            4
+``ff``           -0.09   21.25    21.13    0.63            0
+``fast_n_hot``   0.04    13.88    14.00    2.84            0
+``slow_n_cold``  0.04    5.00     5.00     4.77            0
+===============  ======  =======  =======  ==============  =========
+
+The toggle split at code 0 and both corrections are in mV. A run took 28
+to 35 s of CPU. At ``ss`` four reads had not resolved at the end of the
+window. A copy of the bench with a 16 ns window, run at ``ss`` with the same
+command and not committed, resolved every read within 7.6 ns and gave the
+same figures.
+
+On the bank alone the trim corrects much less than on the read path at the
+same corner (3.13 mV against 33.10 mV at ``ss``, section 3.1). The two
+benches disagreed for the earlier units as well, the other way round
+("Trim step too large and not binary", section 3), and the cause has not
+been traced for this unit. The row therefore checks only the direction, and
+section 3.1 gives the range.
+
+The planted fault ``trim_select_swapped`` exchanges the SIGN and SIGNB inputs
+of the two trim selects in every amplifier. The table below gives the
+corrections with the patch applied to a copy of the project, from the same
+command.
+
+===============  =======  =======
+Corner           +7       -7
+===============  =======  =======
+``tt``           -14.13   -14.00
+``ss``           -3.13    -3.13
+``ff``           -21.13   -21.25
+``fast_n_hot``   -14.00   -13.88
+``slow_n_cold``  -5.00    -5.00
+===============  =======  =======
+
+Every correction is negative, so the row fails at every corner.
