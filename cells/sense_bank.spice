@@ -3,31 +3,54 @@
 * ----------------------------------------------------------------------------
 
 * ============================================================================
-* Trim device, one unit
+* Trim devices, one per weight
 * ============================================================================
-* The unit transistor is always on and only its source switch follows the
-* code. Its channel charge and capacitance then load the drain at every code,
-* so a code change moves only the current, and no charge term cancels it.
-* The old unit, switched at its gate, lost its step at ff for that reason.
+* Each trim device is always on and only its source switch follows the code.
+* Its channel charge and capacitance then load the drain at every code, so a
+* code change moves only the current, and no charge term cancels it. The old
+* device, switched at its gate, lost its step at ff for that reason.
+* The weights 2 and 4 come from a shorter channel, not from more devices,
+* because every always-on channel is charged on each read: three devices a
+* side hold a quarter of the gate area of seven equal units.
 * Each switch has its own gate driver, because a shared select gate dips as
 * the tail falls.
 
-.subckt sense_bank_trim_unit D ENB S VDD VSS
+.subckt sense_bank_trim1 D ENB S VDD VSS
 * switch driver: minimum inverter, it carries one minimum gate
 XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* unit, gate tied high: W/L about 1/150 of the input device, which sets the
-* step at ss, 1.5 V, 0 C to 4.4 mV on the read path (0.9 um gave 8.7 mV)
+* weight 1, gate tied high: W/L about 1/150 of the input device, which sets
+* the step at ss, 1.5 V, 0 C to 4.75 mV on the read path
 XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6  ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-* source switch, minimum: ten times the unit's W/L, so the unit sets the
+* source switch, minimum: ten times the device's W/L, so the device sets the
 * current, and the least channel charge to switch
 XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+.ends
+
+.subckt sense_bank_trim2 D ENB S VDD VSS
+* switch driver: minimum inverter, it carries one minimum gate
+XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weight 2: L for twice the current of weight 1 with its switch in series
+XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7  ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+* source switch, minimum, as in weight 1
+XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+.ends
+
+.subckt sense_bank_trim4 D ENB S VDD VSS
+* switch driver: minimum inverter, it carries one doubled gate
+XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weight 4: L for four times the current of weight 1 with its switch in series
+XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+* source switch doubled, so it stays well under the short device's resistance
+XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 .ends
 
 * ============================================================================
 * Trim select, one side
 * ============================================================================
-* ENB[k] = not (MAG[k] and SIDE), inverted again at each unit
+* ENB[k] = not (MAG[k] and SIDE), inverted again at each trim device
 
 .subckt sense_bank_select MAG0 MAG1 MAG2 SIDE ENB0 ENB1 ENB2 VDD VSS
 XNAND0 MAG0 SIDE ENB0 VDD VSS sense_bank_nand2
@@ -36,8 +59,8 @@ XNAND2 MAG2 SIDE ENB2 VDD VSS sense_bank_nand2
 .ends
 
 .subckt sense_bank_nand2 A B Y VDD VSS
-* static select, minimum with doubled series NMOS; it drives one to four unit
-* inverters
+* static select, minimum with doubled series NMOS; it drives one switch
+* driver
 XP1 Y   A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP2 Y   B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 Y   A MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -84,7 +107,7 @@ XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * One amplifier
 * ============================================================================
 * SA above SAB pulls XP down first, so OUTN falls, SETQ rises and Q goes high.
-* SIGN = 0 switches the trim units in on the SA side, which moves the toggle
+* SIGN = 0 switches the trim devices in on the SA side, which moves the toggle
 * point towards negative splits; SIGN = 1 does the same on the SAB side.
 
 .subckt sense_bank_amp SA SAB SAE EQB MAG0 MAG1 MAG2 SIGN Q VDD VSS
@@ -98,7 +121,7 @@ XEQ3 SA  EQB SAB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * tail, minimum L for a fast turn-on; its mismatch is common to both sides
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, 2.1 mV sigma each. W/L = 40 keeps the trim unit off minimum L.
+* input pair, 2.1 mV sigma each. W/L = 40 keeps the weight-1 trim device off minimum L.
 XIN1 XP SA  TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XIN2 XN SAB TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -118,7 +141,7 @@ XRS2 OUTP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XRS3 XP   SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRS4 XN   SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Tail reset, minimum size. Without it an enabled trim unit pulls the floating
+* Tail reset, minimum size. Without it an enabled trim device pulls the floating
 * tail up to VDD, so the tail level would depend on the code.
 XRS5 TAIL SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -127,23 +150,15 @@ XIS  SIGN SIGNB VDD VSS sense_bank_inv
 XSELP MAG0 MAG1 MAG2 SIGNB ENP0 ENP1 ENP2 VDD VSS sense_bank_select
 XSELN MAG0 MAG1 MAG2 SIGN  ENN0 ENN1 ENN2 VDD VSS sense_bank_select
 
-* trim units beside XIN1, weights 1, 2, 4
-XTP0  XP ENP0 TAIL VDD VSS sense_bank_trim_unit
-XTP1A XP ENP1 TAIL VDD VSS sense_bank_trim_unit
-XTP1B XP ENP1 TAIL VDD VSS sense_bank_trim_unit
-XTP2A XP ENP2 TAIL VDD VSS sense_bank_trim_unit
-XTP2B XP ENP2 TAIL VDD VSS sense_bank_trim_unit
-XTP2C XP ENP2 TAIL VDD VSS sense_bank_trim_unit
-XTP2D XP ENP2 TAIL VDD VSS sense_bank_trim_unit
+* trim devices beside XIN1, weights 1, 2, 4
+XTP0  XP ENP0 TAIL VDD VSS sense_bank_trim1
+XTP1  XP ENP1 TAIL VDD VSS sense_bank_trim2
+XTP2  XP ENP2 TAIL VDD VSS sense_bank_trim4
 
-* trim units beside XIN2, weights 1, 2, 4
-XTN0  XN ENN0 TAIL VDD VSS sense_bank_trim_unit
-XTN1A XN ENN1 TAIL VDD VSS sense_bank_trim_unit
-XTN1B XN ENN1 TAIL VDD VSS sense_bank_trim_unit
-XTN2A XN ENN2 TAIL VDD VSS sense_bank_trim_unit
-XTN2B XN ENN2 TAIL VDD VSS sense_bank_trim_unit
-XTN2C XN ENN2 TAIL VDD VSS sense_bank_trim_unit
-XTN2D XN ENN2 TAIL VDD VSS sense_bank_trim_unit
+* trim devices beside XIN2, weights 1, 2, 4
+XTN0  XN ENN0 TAIL VDD VSS sense_bank_trim1
+XTN1  XN ENN1 TAIL VDD VSS sense_bank_trim2
+XTN2  XN ENN2 TAIL VDD VSS sense_bank_trim4
 
 * matched output inverters keep the latch off the amplifier nodes
 XBN OUTN SETQ VDD VSS sense_bank_outinv
