@@ -4,9 +4,9 @@
 # ----------------------------------------------------------------------------
 """Draws sense_bank on the SKY130 GDS layers and writes its GDS.
 
-The amplifier core is placed by hand around the input pair. The trim units
-stand in one row under it, and the tail and the two drain nets run on
-metal-1 lines between that row and the pair. The select gates are a slot
+The amplifier core is placed by hand around the input pair. The trim
+devices of each side share one diffusion under it, and the tail and the two
+drain nets run on metal-1 lines between that row and the pair. The select gates are a slot
 row, where each net of a slot has one metal-2 column to a metal-3 track in
 the row's channel. The SR latch row is drawn like a standard-cell row, with
 shared poly and li1 straps across the gap. Lengths are in nm.
@@ -16,6 +16,27 @@ import argparse
 import pathlib
 
 import klayout.db as db
+
+# ============================================================================
+# Trim devices
+# ============================================================================
+# W and L in nm of sense_bank_trim1, _trim2 and _trim4; every other length
+# of the trim row follows from these.
+
+TRIM1_W        = 420     # XM1
+TRIM1_L        = 1600
+TRIM1_SWITCH_W = 420     # XM2
+TRIM1_SWITCH_L = 150
+TRIM2_W        = 420
+TRIM2_L        = 700
+TRIM2_SWITCH_W = 420
+TRIM2_SWITCH_L = 150
+TRIM4_W        = 420
+TRIM4_L        = 300
+TRIM4_SWITCH_W = 840
+TRIM4_SWITCH_L = 150
+DRIVER_P_W     = 840     # XP1 of each trim cell
+DRIVER_N_W     = 420     # XN1
 
 # ============================================================================
 # Layers
@@ -40,8 +61,7 @@ BUS_PITCH   = 450    # metal-1 buses above and below a device
 STUB_PITCH  = 520    # metal-2 stubs in a row
 TRACK_PITCH = 660    # metal-3 tracks in a channel, wider than the rule for less coupling
 SLOT_MARGIN = 400    # diffusion to the edge of its slot, clears a neighbouring n-well
-UNIT_WIDTH  = 2400   # trim unit, S strip to D strip
-UNIT_GAP    = 6400   # holds the tail device; the inner S strips fall on the pair's outer ones
+DRIVER_SPACING = 1100   # switch drivers of one side, G column to G column
 
 
 def snap(value):
@@ -55,10 +75,13 @@ class Canvas:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.mirror = None
+        self.reflect = None
 
     def box(self, layer, x1, y1, x2, y2):
         if self.mirror is not None:
             y1, y2 = self.mirror - y1, self.mirror - y2
+        if self.reflect is not None:
+            x1, x2 = 2 * self.reflect - x1, 2 * self.reflect - x2
         index = self.layout.layer(*LAYERS[layer])
         self.cell.shapes(index).insert(
             db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
@@ -112,21 +135,28 @@ class Mos:
     """A diffusion with its gates, strips and optional body tap.
 
     strips holds one net per source or drain strip, None for an uncontacted
-    strip inside a series stack; gates holds one net per gate. tied lists
-    the end gates (0 or the last) that li ties to their outer strip, as for
-    a dummy. The origin is the left end of the drawing, the bottom of the
-    diffusion at y0.
+    strip inside a series stack; gates holds one net per gate. l and w are
+    one value for every gate or a list with one per gate. The diffusion is
+    level at the bottom; where two gates of a strip differ in width, the
+    wider one's diffusion reaches 250 nm into the strip, and the strip's
+    contacts stay within the narrower one. levels puts a gate net on the bus
+    of another. The origin is the left end of the drawing, the bottom of
+    the diffusion at y0.
     """
 
-    def __init__(self, name, kind, w, l, strips, gates, body=None, tied=()):
+    def __init__(self, name, kind, w, l, strips, gates, body=None, levels=None):
         assert len(strips) == len(gates) + 1
-        self.name, self.kind, self.w, self.l = name, kind, w, l
+        self.name, self.kind = name, kind
+        self.ls = list(l) if isinstance(l, (list, tuple)) else [l] * len(gates)
+        self.ws = list(w) if isinstance(w, (list, tuple)) else [w] * len(gates)
+        self.w, self.l = max(self.ws), max(self.ls)
         self.strips, self.gates, self.body = strips, gates, body
-        self.tied = tied
-        self.gate_nets = list(dict.fromkeys(g for i, g in enumerate(gates) if i not in tied))
+        self.gate_nets = list(dict.fromkeys(gates))
+        self.level = {net: i for i, net in enumerate(n for n in self.gate_nets if n not in (levels or {}))}
+        self.level.update(levels or {})
         self.strip_nets = list(dict.fromkeys([n for n in strips if n] + ([body] if body else [])))
         self.tap_width = 640 if body else 0
-        self.width = self.tap_width + len(strips) * STRIP + len(gates) * l
+        self.width = self.tap_width + len(strips) * STRIP + sum(self.ls)
 
     def buses(self, rails=()):
         return ([("gate", n) for n in self.gate_nets]
@@ -136,16 +166,20 @@ class Mos:
         return len([n for n in self.strip_nets if n not in rails])
 
     def below(self):
-        return 550 + (len(self.gate_nets) - 1) * BUS_PITCH
+        return 550 + max(self.level.values()) * BUS_PITCH
 
     def gate_y(self, y0, net):
-        return y0 - 405 - self.gate_nets.index(net) * BUS_PITCH
+        return y0 - 405 - self.level[net] * BUS_PITCH
 
     def strip_y(self, y0, net, rails=None):
         if rails and net in rails:
             return rails[net]
         nets = [n for n in self.strip_nets if not rails or n not in rails]
         return y0 + self.w + 310 + nets.index(net) * BUS_PITCH
+
+    def strip_heights(self, index):
+        """Widths of the gates on either side of a strip."""
+        return [self.ws[i] for i in (index - 1, index) if 0 <= i < len(self.gates)]
 
     def draw(self, canvas, x0, y0, rails=None):
         """Draws the device and returns {(side, net): [x of contacts]}.
@@ -154,19 +188,24 @@ class Mos:
         a bus of their own.
         """
         contacts = {}
-        w, l = self.w, self.l
         dx0 = x0 + self.tap_width
         dx1 = x0 + self.width
         implant, other = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
-        canvas.box("diff", dx0, y0, dx1, y0 + w)
-        canvas.box(implant, dx0 - 150 if self.body else dx0 - 125, y0 - 125, dx1 + 125, y0 + w + 125)
+        canvas.box(implant, dx0 - 150 if self.body else dx0 - 125, y0 - 125, dx1 + 125, y0 + self.w + 125)
 
-        # strips and gates
+        # strips, gates and the diffusion under them
         x = dx0
         gate_x = []
         for index, net in enumerate(self.strips):
+            heights = self.strip_heights(index)
+            canvas.box("diff", x, y0, x + STRIP, y0 + min(heights))
+            for side, height in zip((-1, 1) if index else (1,), heights):
+                if height > min(heights):
+                    edge = x if side < 0 else x + STRIP
+                    canvas.box("diff", edge, y0, edge - side * 250, y0 + height)
             centre = x + STRIP // 2
             if net:
+                w = min(heights)
                 count = max(1, (w - 120 + 170) // 340)
                 height = count * 340 - 170
                 bottom = snap(y0 + (w - height) / 2)
@@ -178,19 +217,16 @@ class Mos:
                 contacts.setdefault(("strip", net), []).append(centre)
             x += STRIP
             if index < len(self.gates):
+                l, w = self.ls[index], self.ws[index]
+                canvas.box("diff", x, y0, x + l, y0 + w)
                 gate_x.append(x + l / 2)
                 x += l
 
-        pad = max(l, 270)
-        for index, (centre, net) in enumerate(zip(gate_x, self.gates)):
+        for centre, net, l, w in zip(gate_x, self.gates, self.ls, self.ws):
+            pad = max(l, 270)
             canvas.box("poly", centre - l / 2, y0 - 240, centre + l / 2, y0 + w + 130)
             canvas.box("poly", centre - pad / 2, y0 - 570, centre + pad / 2, y0 - 240)
             canvas.box("licon", centre - 85, y0 - 490, centre + 85, y0 - 320)
-            if index in self.tied:
-                outer = dx0 + STRIP // 2 if index == 0 else dx1 - STRIP // 2
-                canvas.box("li", min(outer, centre) - 85, y0 - 575, max(outer, centre) + 85, y0 - 235)
-                canvas.box("li", outer - 85, y0 - 575, outer + 85, y0 + w // 2)
-                continue
             bus = self.gate_y(y0, net)
             canvas.box("li", centre - 85, min(bus - 85, y0 - 575), centre + 85, y0 - 235)
             canvas.mcon(centre, bus)
@@ -199,7 +235,7 @@ class Mos:
 
         # body tap, left of the diffusion
         if self.body:
-            height = max(w, 420)
+            height = max(self.w, 420)
             tx0 = x0
             centre = tx0 + 170
             canvas.box("tap", tx0, y0, tx0 + 340, y0 + height)
@@ -306,12 +342,8 @@ class Channel:
 
 
 # ============================================================================
-# Trim unit
+# Trim row
 # ============================================================================
-
-UNIT_FLIP = 5740    # the inverter half is drawn upside down about this y
-UNIT_Y    = 6480    # unit device, just above the VSS rail that taps it
-
 
 def tap_rail(canvas, net, x1, x2, y1, y2, skip=()):
     """A tap strip under a metal-1 rail, with no mcon near the x in skip."""
@@ -326,100 +358,157 @@ def tap_rail(canvas, net, x1, x2, y1, y2, skip=()):
             canvas.mcon(x, (y1 + y2) // 2)
 
 
-def draw_trim_unit(layout):
-    """One trim unit: the switch driver, the unit and its source switch.
+def trim_row():
+    """Strips and gates of one side's trim row, from the axis outwards.
 
-    VDD is the bottom rail and VSS the middle one, so that the unit devices
-    above sit next to their substrate tap. ENB leaves on metal 2 at the
-    bottom edge. S and D end on metal-1 pads at the top, under the tail and
-    drain lines of the amplifier.
+    Weight 1 has its S strip inner, weight 2 is turned round to share its D
+    strip with weight 1, and weight 4 shares its S strip with weight 2.
     """
-    canvas = Canvas(layout, "sense_bank_trim_unit")
-    width = UNIT_WIDTH
+    return [
+        ("S",),
+        ("gate", 0, TRIM1_SWITCH_W, TRIM1_SWITCH_L),
+        ("mid",),
+        ("gate", "VDD", TRIM1_W, TRIM1_L),
+        ("D",),
+        ("gate", "VDD", TRIM2_W, TRIM2_L),
+        ("mid",),
+        ("gate", 1, TRIM2_SWITCH_W, TRIM2_SWITCH_L),
+        ("S",),
+        ("gate", 2, TRIM4_SWITCH_W, TRIM4_SWITCH_L),
+        ("mid",),
+        ("gate", "VDD", TRIM4_W, TRIM4_L),
+        ("D",),
+    ]
 
-    # inverter half, upside down
-    canvas.mirror = UNIT_FLIP
-    rails = {"VSS": (0, 410), "VDD": (5150, 5560)}
-    for net, (y1, y2) in rails.items():
-        tap_rail(canvas, net, 0, width, y1, y2)
-    canvas.box("nwell", 0, 3070, width, UNIT_FLIP)
-    y_n, y_p = 1150, 3250
-    inverter_n = Mos("XN1", "n", 420, 150, ["VSS", "G"], ["ENB"])
-    inverter_p = Mos("XP1", "p", 840, 150, ["VDD", "G"], ["ENB"])
-    inverter_n.draw(canvas, 300, y_n)
-    inverter_p.draw(canvas, 300, y_p)
-    canvas.box("nsdm", 0, y_n - 125, width, y_n + 420 + 125)
-    canvas.box("psdm", 0, y_p - 125, width, y_p + 840 + 125)
 
-    def bus(device, y0, side, net, x1, x2):
-        y = device.gate_y(y0, net) if side == "gate" else device.strip_y(y0, net)
-        canvas.box("met1", x1, y - 145, x2, y + 145)
-        return y
+def draw_trim_side(canvas, x_inner, y0, y_tail, y_drain, enable_y, clear_x):
+    """Trim devices of the XP side and their switch drivers, left of x_inner.
 
-    enb_n = bus(inverter_n, y_n, "gate", "ENB", 195, 860)
-    enb_p = bus(inverter_p, y_p, "gate", "ENB", 195, 860)
-    vss = bus(inverter_n, y_n, "strip", "VSS", 325, 1125)
-    g_n = bus(inverter_n, y_n, "strip", "G", 815, 1645)
-    g_p = bus(inverter_p, y_p, "strip", "G", 815, 1645)
-    vdd = bus(inverter_p, y_p, "strip", "VDD", 325, 2165)
+    The caller sets canvas.reflect for the XN side. The devices stand on one
+    diffusion, bottom at y0, with their gate contacts below it. The XM1
+    gates drop on li into the VDD rail under them, and each switch gate
+    takes G on metal 2 from its driver, which stands between that rail and
+    a VSS rail below. ENB leaves the drivers on metal 2 down to the enable
+    tracks. Nothing on metal 2 comes within 420 nm of clear_x. Returns the
+    x of the S and D strips and of the ENB columns, the rails and the outer
+    end.
+    """
+    at = lambda u: x_inner - u
+    row = trim_row()
 
-    # ENB in, supplies to the rails
-    canvas.via1(400, enb_n)
-    canvas.via1(400, enb_p)
-    canvas.stub(400, enb_n - 160, UNIT_FLIP)
-    canvas.via1(920, vss)
-    canvas.via1(920, 205)
-    canvas.stub(920, 45, vss + 160)
-    canvas.via1(1960, vdd)
-    canvas.via1(1960, 5355)
-    canvas.stub(1960, vdd - 160, 5515)
-    canvas.via1(1440, g_n)
-    canvas.via1(1440, g_p)
-    canvas.mirror = None
+    # strip and gate extents, u outwards from the inner S strip
+    spans = []
+    u = -STRIP // 2
+    for index, item in enumerate(row):
+        if item[0] == "gate":
+            width = item[3]
+        elif item[0] == "mid":
+            equal = row[index - 1][2] == row[index + 1][2]
+            width = 310 if equal else 340
+        else:
+            width = STRIP
+        spans.append((u, u + width))
+        u += width
+    outer = u
 
-    # Unit XM1 and its source switch XM2 on one diffusion, S | XM2 | MID |
-    # XM1 | D. The S and D strips are centred on the cell edges, so that
-    # neighbours placed mirrored share them.
-    y0, w = UNIT_Y, 420
-    s_x, d_x = 0, width
-    switch = (170, 320)
-    unit = (630, width - 170)
-    canvas.box("diff", s_x - 170, y0, d_x + 170, y0 + w)
-    canvas.box("nsdm", s_x - 295, y0 - 125, d_x + 295, y0 + w + 125)
-    pins = {}
-    for net, x, pad in (("S", s_x, y0 + w + 310), ("D", d_x, y0 + w + 310 + BUS_PITCH)):
-        bottom = y0 + (w - 170) // 2
-        canvas.box("licon", x - 85, bottom, x + 85, bottom + 170)
-        canvas.box("li", x - 85, bottom - 80, x + 85, pad + 85)
-        canvas.mcon(x, pad)
-        canvas.box("met1", x - 205, pad - 145, x + 205, pad + 145)
-        pins[net] = (x, pad)
+    # diffusion and strips
+    pins = {"S": [], "D": []}
+    for index, (item, (u1, u2)) in enumerate(zip(row, spans)):
+        if item[0] == "gate":
+            canvas.box("diff", at(u1), y0, at(u2), y0 + item[2])
+            continue
+        sides = [(row[i][2], edge) for i, edge in ((index - 1, u1), (index + 1, u2)) if 0 <= i < len(row)]
+        low = min(w for w, _ in sides)
+        canvas.box("diff", at(u1), y0, at(u2), y0 + low)
+        for w, edge in sides:
+            if w > low:
+                canvas.box("diff", at(edge), y0, at(edge + (250 if edge == u1 else -250)), y0 + w)
+        if item[0] == "mid":
+            continue
+        centre = (u1 + u2) // 2
+        count = max(1, (low - 120 + 170) // 340)
+        bottom = snap(y0 + (low - (count * 340 - 170)) / 2)
+        for k in range(count):
+            canvas.box("licon", at(centre) - 85, bottom + k * 340, at(centre) + 85, bottom + k * 340 + 170)
+        pad = y_tail if item[0] == "S" else y_drain
+        canvas.box("li", at(centre) - 85, bottom - 80, at(centre) + 85, pad + 85)
+        canvas.mcon(at(centre), pad)
+        pins[item[0]].append(at(centre))
+    canvas.box("nsdm", at(-STRIP // 2 - 125), y0 - 125, at(outer + 125), y0 + max(item[2] for item in row if item[0] == "gate") + 125)
 
-    # Gates, contacts below the diffusion. The switch contact sits 20 nm
-    # towards MID, so that it clears the contact of the mirrored neighbour
-    # across the shared S strip.
-    g_unit = y0 - 405
-    for x1, x2 in (switch, unit):
-        canvas.box("poly", x1, y0 - 240, x2, y0 + w + 130)
-    contact = {"G": (switch[0] + switch[1]) // 2 + 20, "VDD": 1960}
-    for net, x in contact.items():
-        canvas.box("poly", x - 135, y0 - 570, x + 135, y0 - 240)
-        canvas.box("licon", x - 85, g_unit - 85, x + 85, g_unit + 85)
-        canvas.box("li", x - 85, y0 - 575, x + 85, y0 - 235)
-        canvas.mcon(x, g_unit)
-    canvas.box("npc", 0, y0 - 590, contact["VDD"] + 185, y0 - 220)
+    # rails and drivers, downwards from the gate contacts
+    y_contact = y0 - 405
+    vdd = (y0 - 1100, y0 - 690)
+    p_top = vdd[0] - 270
+    p_bottom = p_top - DRIVER_P_W
+    y_input = p_bottom - 405
+    n_top = y_input - 405
+    n_bottom = n_top - DRIVER_N_W
+    vss = (n_bottom - 680, n_bottom - 270)
+    rail_x = (at(-STRIP // 2 - 300), at(max(outer + 300, DRIVER_COLUMNS[2] + 860)))
+    tap_rail(canvas, "VDD", min(rail_x), max(rail_x), *vdd)
+    tap_rail(canvas, "VSS", min(rail_x), max(rail_x), *vss)
+    canvas.box("nwell", rail_x[0], p_bottom - 180, rail_x[1], y0 - 400)
 
-    # G from the inverter, VDD up from the inverter's supply bus
-    canvas.box("met1", contact["G"] - 115, g_unit - 145, 1600, g_unit + 145)
-    canvas.via1(1440, g_unit)
-    canvas.stub(1440, UNIT_FLIP - g_p - 160, g_unit + 160)
-    canvas.box("met1", 1800, g_unit - 145, 2120, g_unit + 145)
-    canvas.via1(1960, g_unit)
-    canvas.stub(1960, UNIT_FLIP - vdd - 160, g_unit + 160)
+    # gates: XM1 to the VDD rail, switches to their drivers
+    switches = {}
+    gates = [(item, span) for item, span in zip(row, spans) if item[0] == "gate"]
+    for (_, net, w, l), (u1, u2) in gates:
+        centre = (u1 + u2) / 2
+        pad = max(l, 270)
+        canvas.box("poly", at(u1), y0 - 240, at(u2), y0 + w + 130)
+        canvas.box("poly", at(centre - pad / 2), y0 - 570, at(centre + pad / 2), y0 - 240)
+        canvas.box("licon", at(centre) - 85, y_contact - 85, at(centre) + 85, y_contact + 85)
+        if net == "VDD":
+            canvas.box("li", at(centre) - 85, vdd[1] - 150, at(centre) + 85, y0 - 235)
+        else:
+            canvas.box("li", at(centre) - 85, y0 - 575, at(centre) + 85, y0 - 235)
+            canvas.mcon(at(centre), y_contact)
+            switches[net] = snap(centre)
+    canvas.box("npc", at(gates[0][1][0] - 120), y0 - 590, at(gates[-1][1][1] + 120), y0 - 220)
 
-    pins["ENB"] = (400, 0)
-    rails = {net: (UNIT_FLIP - y2, UNIT_FLIP - y1) for net, (y1, y2) in rails.items()}
-    return canvas.cell, pins, rails
+    # Drivers stand at fixed places, so that L2 and L4 move only the metal-1
+    # jogs of G at the gate contacts: weights 1 and 4 jog outwards, weight 2
+    # inwards.
+    enable_x = {}
+    column = DRIVER_COLUMNS
+    assert column[0] >= switches[0] and column[1] <= switches[1] and column[2] >= switches[2]
+    assert column[0] - (x_inner - clear_x) >= 420
+    assert column[1] - column[0] >= DRIVER_SPACING and column[2] - column[1] >= DRIVER_SPACING
+    for bit, u_g in column.items():
+        u_gate, u_input, u_supply = u_g + 245, u_g + 345, u_g + 490
+        ends = sorted((u_g, switches[bit]))
+        canvas.box("met1", at(ends[0] - (205 if ends[0] == u_g else 145)), y_contact - 145,
+                   at(ends[1] + (205 if ends[1] == u_g else 145)), y_contact + 145)
+        for y1, y2 in ((n_bottom, n_top), (p_bottom, p_top)):
+            canvas.box("diff", at(u_g - 170), y1, at(u_supply + 170), y2)
+            for u_strip in (u_g, u_supply):
+                strip_licons(canvas, at(u_strip), y1, y2 - y1)
+        canvas.box("poly", at(u_gate) - 75, n_bottom - 130, at(u_gate) + 75, p_top + 130)
+        canvas.box("poly", at(u_input) - 135, y_input - 165, at(u_input) + 135, y_input + 165)
+        canvas.box("licon", at(u_input) - 85, y_input - 85, at(u_input) + 85, y_input + 85)
+        canvas.box("li", at(u_input) - 85, y_input - 170, at(u_input) + 85, y_input + 170)
+        canvas.box("npc", at(u_input) - 185, y_input - 185, at(u_input) + 185, y_input + 185)
+        canvas.box("li", at(u_g) - 85, n_bottom + 45, at(u_g) + 85, p_top - 45)
+        canvas.box("li", at(u_supply) - 85, vss[1] - 100, at(u_supply) + 85, n_top - 45)
+        canvas.box("li", at(u_supply) - 85, p_bottom + 45, at(u_supply) + 85, vdd[0] + 100)
+
+        # G up to the switch, ENB down to its track
+        y_g = (p_bottom + p_top) // 2
+        canvas.mcon(at(u_g), y_g)
+        via1_pad(canvas, at(u_g), y_g)
+        canvas.stub(at(u_g), y_g - 160, y_contact + 160)
+        canvas.via1(at(u_g), y_contact)
+        canvas.mcon(at(u_input), y_input)
+        via1_pad(canvas, at(u_input), y_input)
+        canvas.stub(at(u_input), enable_y[bit] - 185, y_input + 160)
+        canvas.via2(at(u_input), enable_y[bit])
+        enable_x[bit] = at(u_input)
+    drivers = [at(column[0] - 295), at(column[2] + 785)]
+    canvas.box("nsdm", drivers[0], n_bottom - 125, drivers[1], n_top + 125)
+    canvas.box("psdm", drivers[0], p_bottom - 125, drivers[1], p_top + 125)
+    return {"S": pins["S"], "D": pins["D"], "ENB": enable_x, "outer": at(outer),
+            "rails": [("VDD", sum(vdd) // 2), ("VSS", sum(vss) // 2)], "bottom": vss[0]}
 
 
 # ============================================================================
@@ -671,28 +760,35 @@ def inverter(name, a, y, wp=840, wn=420):
 
 
 def input_pair():
-    """XIN1 (A, drain XP) and XIN2 (B, drain XN), fingers in pairs A B B A.
+    """XIN1 (A, drain XP) and XIN2 (B, drain XN), fingers in pairs A B B A,
+    with the two fingers of XTAIL at the ends.
 
     Each pair of fingers shares its drain, so both devices have their
-    centroid on the axis. A dummy finger at each end has gate, source and
-    drain on TAIL.
+    centroid on the axis. The XTAIL fingers stand where dummies would, so
+    the outer XIN1 fingers keep a gate beside them and the diffusion runs on
+    past them. A shorted dummy on TAIL would carry the whole TAIL diffusion
+    a second time in Magic's extraction. XTAIL takes its SAE contacts on
+    the SAB bus level, clear of the SAB bus that ends inside the B fingers.
     """
-    strips, gates = ["TAIL", "TAIL"], ["TAIL"]
+    strips, gates = ["VSS", "TAIL"], ["SAE"]
     for side in "ABBA":
         drain, gate = ("XP", "SA") if side == "A" else ("XN", "SAB")
         strips += [drain, "TAIL"]
         gates += [gate, gate]
-    strips.append("TAIL")
-    gates.append("TAIL")
-    return Mos("XIN", "n", 3000, 300, strips, gates, tied=(0, len(gates) - 1))
+    strips.append("VSS")
+    gates.append("SAE")
+    lengths = [150] + [300] * 8 + [150]
+    widths = [2000] + [3000] * 8 + [2000]
+    return Mos("XIN", "n", widths, lengths, strips, gates, levels={"SAE": 1})
 
 
-# Units from the axis outwards; the weights 4, 2 and 1 each have their
-# centroid in the middle of the group.
-UNIT_ORDER = ["2A", "1A", "2B", "0", "2C", "1B", "2D"]
 SELECT_NETS = ["SIGN", "SIGNB", "MAG0", "MAG1", "MAG2"]
-SELECT_SHIFT = 435   # keeps the enable columns of the select gates clear of the unit stubs
-EDGE = 1200         # amplifier edge to the outer unit, room for the supply spines
+SELECT_SHIFT = 0
+# G columns of the trim drivers, out from the inner S strip. Their ENB
+# columns, 345 nm further out, fall beside or exactly on the select columns
+# that rise to the same tracks.
+DRIVER_COLUMNS = {0: 1355, 1: 3355, 2: 4610}
+EDGE = 1000         # widest band to the amplifier edge, room for the supply spines
 
 
 class Wiring:
@@ -715,21 +811,20 @@ class Wiring:
             self.canvas.via2(x, y)
 
 
-def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
+def draw_amplifier(layout):
     canvas = Canvas(layout, "sense_bank_amp")
     wires = Wiring(canvas)
-    half = UNIT_GAP // 2 + len(UNIT_ORDER) * UNIT_WIDTH
-    width = 2 * (half + EDGE)
+    select = [nand(f"XSELP{k}", f"MAG{k}", "SIGNB", f"ENP{k}") for k in (2, 1, 0)]
+    select += [inverter("XIS", "SIGN", "SIGNB")]
+    select += [nand(f"XSELN{k}", f"MAG{k}", "SIGN", f"ENN{k}") for k in (0, 1, 2)]
+    width = 200 * -(-(row_width(select) + 2 * (abs(SELECT_SHIFT) + EDGE)) // 200)
     axis = width // 2
     rails = []              # (net, y) of every metal-1 rail
     mirrored = lambda x: 2 * axis - x
 
     # ------------------------------------------------------------------
-    # select row and the channel of unit enables above it
+    # select row and the channel of trim enables above it
     # ------------------------------------------------------------------
-    select = [nand(f"XSELP{k}", f"MAG{k}", "SIGNB", f"ENP{k}") for k in (2, 1, 0)]
-    select += [inverter("XIS", "SIGN", "SIGNB")]
-    select += [nand(f"XSELN{k}", f"MAG{k}", "SIGN", f"ENN{k}") for k in (0, 1, 2)]
     columns, channel, row_rails, top = device_row(
         canvas, select, axis - row_width(select) // 2 + SELECT_SHIFT, 0, SELECT_NETS)
     rails += list(row_rails.items())
@@ -753,70 +848,60 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     tracks = dict(channel.y)
 
     # ------------------------------------------------------------------
-    # trim units, XP side left and its mirror image right
+    # input pair with XTAIL at its ends, over the lines
     # ------------------------------------------------------------------
-    y_unit = enable_y[2] + 700
-    pin_x = {}
-    reflect = db.Trans(db.Trans.M90, 2 * axis, 0)
-    for k, name in enumerate(UNIT_ORDER):
-        # every second unit is mirrored, so neighbours share their S or D
-        # strip; the S strip of P2A faces the axis
-        x0 = axis - UNIT_GAP // 2 - (k + 1) * UNIT_WIDTH
-        if k % 2 == 0:
-            left = db.Trans(db.Trans.M90, x0 + UNIT_WIDTH, y_unit)
-        else:
-            left = db.Trans(x0, y_unit)
-        bit = int(name[0])
-        for side, trans in (("P", left), ("N", reflect * left)):
-            canvas.cell.insert(db.CellInstArray(unit_cell.cell_index(), trans))
-            for pin, point in unit_pins.items():
-                pin_x.setdefault((pin, side), []).append((trans * db.Point(*point)).x)
-            x = (trans * db.Point(*unit_pins["ENB"])).x
-            enable_x.setdefault(f"EN{side}{bit}", []).append(x)
-            canvas.stub(x, enable_y[bit] - 185, y_unit + 160)
-            canvas.via2(x, enable_y[bit])
-    for net, xs in enable_x.items():
-        line(canvas, "met3", enable_y[int(net[-1])], min(xs) - 250, max(xs) + 250, 165)
-    for net, (y1, y2) in unit_rails.items():
-        canvas.box("met1", 0, y_unit + y1, width, y_unit + y2)
-        rails.append((net, y_unit + (y1 + y2) // 2))
+    pair = input_pair()
+    pair_x = axis - pair.width // 2
+    strip_x = lambda index: (pair_x + index * STRIP + STRIP // 2 + sum(pair.ls[:index]))
+    x_tail_vss, x_inner = strip_x(0), strip_x(1)
 
-    # tail, drain and output lines between the units and the pair
-    y_tail = y_unit + unit_pins["S"][1]
-    y_drain = y_unit + unit_pins["D"][1]
+    # ------------------------------------------------------------------
+    # trim rows, XP side left and its mirror image right
+    # ------------------------------------------------------------------
+    # The inner S strip of each side lies under the outer TAIL strip of the
+    # pair, and both reach the TAIL line through one contact.
+    y_dev = enable_y[2] + 400 + 2860 + DRIVER_P_W + DRIVER_N_W
+    y_tail = y_dev + max(TRIM1_W, TRIM2_W, TRIM4_W) + 310
+    y_drain = y_tail + BUS_PITCH
     y_xn = y_drain + BUS_PITCH
     y_out = y_xn + BUS_PITCH
     y_core = y_out + 310
+    trim = {}
+    for side, drain_line in (("P", y_drain), ("N", y_xn)):
+        canvas.reflect = axis if side == "N" else None
+        trim[side] = draw_trim_side(canvas, x_inner, y_dev, y_tail, drain_line, enable_y, x_tail_vss)
+        canvas.reflect = None
+    trim["N"]["S"] = [mirrored(x) for x in trim["N"]["S"]]
+    trim["N"]["D"] = [mirrored(x) for x in trim["N"]["D"]]
+    for side in "PN":
+        for bit, x in trim[side]["ENB"].items():
+            enable_x.setdefault(f"EN{side}{bit}", []).append(x if side == "P" else mirrored(x))
+    for net, xs in enable_x.items():
+        line(canvas, "met3", enable_y[int(net[-1])], min(xs) - 250, max(xs) + 250, 165)
 
-    # ------------------------------------------------------------------
-    # tail device under the pair
-    # ------------------------------------------------------------------
-    tail = Mos("XTAIL", "n", 2000, 150, ["VSS", "TAIL", "VSS"], ["SAE", "SAE"], body="VSS")
-    tail_x = axis - tail.tap_width - STRIP - 150 - STRIP // 2
-    tail_bottom = y_tail - BUS_PITCH - 310 - tail.w
-    buses = place(canvas, tail, tail_x, tail_bottom, rails={"TAIL": y_tail, "VSS": y_tail - BUS_PITCH})
-    y, xs = buses[("strip", "VSS")]
-    line(canvas, "met1", y, min(xs), max(xs))
-    vss_rail = y_unit + (unit_rails["VSS"][0] + unit_rails["VSS"][1]) // 2
-    canvas.box("met1", xs[0] - 145, vss_rail, xs[0] + 145, y)
-    y_sae_tail, xs = buses[("gate", "SAE")]
-    line(canvas, "met1", y_sae_tail, min(xs), max(xs))
-    canvas.stack(axis, y_sae_tail)
+    # A trim column runs down from the tracks above its own, a select column
+    # up to its own, so they meet between the tracks of the lower bit.
+    select_x = {net: xs[0] for net, xs in enable_x.items()}
+    for side in "PN":
+        for bit, x in trim[side]["ENB"].items():
+            x = x if side == "P" else mirrored(x)
+            for other in range(bit, 3):
+                dx = abs(x - select_x[f"EN{side}{other}"])
+                assert dx >= 420 or (other == bit and (dx == 0 or dx >= 400)), (side, bit, dx)
+    rails += trim["P"]["rails"]
+    assert trim["P"]["outer"] - 300 >= 700 + 600
 
     # ------------------------------------------------------------------
     # input pair and NMOS latch pair, strips down to the lines
     # ------------------------------------------------------------------
-    pair = input_pair()
-    pair_x = axis - pair.width // 2
-    assert axis - UNIT_GAP // 2 == pair_x + STRIP // 2
     lines = {"TAIL": y_tail, "XP": y_drain, "XN": y_xn}
     pair_buses = place(canvas, pair, pair_x, y_core, flipped=True, rails=lines)
     latch_n1 = Mos("XLN1", "n", 2000, 300, ["XP", "OUTN", "XP"], ["OUTP", "OUTP"])
     latch_n2 = Mos("XLN2", "n", 2000, 300, ["XN", "OUTP", "XN"], ["OUTN", "OUTN"])
-    # XLN1 stands 420 nm from the pair, so that its outer XP strip clears the
-    # drain strip of P2A and P1A by the mcon spacing
-    ln1_x = pair_x - 420 - latch_n1.width
-    assert ln1_x + STRIP // 2 - (axis - UNIT_GAP // 2 - UNIT_WIDTH) >= 360
+    # the outer drain strip of XLN1 (XLN2) stands on the shared D strip of
+    # trim weights 1 and 2
+    ln1_x = max(trim["P"]["D"]) - STRIP // 2
+    assert pair_x - (ln1_x + latch_n1.width) >= 270
     ln2_x = mirrored(ln1_x) - latch_n2.width
     ln1 = place(canvas, latch_n1, ln1_x, y_core, flipped=True,
                 rails={"XP": y_drain, "OUTN": y_out})
@@ -824,28 +909,36 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
                 rails={"XN": y_xn, "OUTP": y_out})
     canvas.box("nsdm", ln1_x - 125, y_core - 125, ln2_x + latch_n2.width + 125, y_core + pair.w + 125)
 
+    # XTAIL sources: a metal-1 strap down each VSS strip, then metal 2 to the
+    # VSS rail of the trim drivers
+    y_vss_rail = trim["P"]["rails"][1][1]
+    # the strap stops short of the OUTP gate line of XLN1, which ends over it
+    y_ln_gate = ln1[("gate", "OUTP")][0]
+    strap = range(y_core + pair.w - pair.ws[0] + 200, y_ln_gate - 430 + 1, 360)
+    for x in (x_tail_vss, mirrored(x_tail_vss)):
+        canvas.box("met1", x - 160, y_out - 145, x + 160, max(strap) + 145)
+        for y in strap:
+            canvas.mcon(x, y)
+        wires.vertical(x, y_out, y_vss_rail, vias=[y_out, y_vss_rail])
+
     # Latch columns of the left half, mirrored on the right. The OUTP gate
     # column stands between XLN1 and the pair, so the crossings stay short.
-    x_outn, x_outp_gate = axis - 5290, pair_x - 250
+    x_outn, x_outp_gate = ln1_x - 30, pair_x - 250
     x_outp, x_outn_gate = mirrored(x_outn), mirrored(x_outp_gate)
 
-    # lines: tail across, XP left and through the pair, XN through the
-    # pair and right, where it steps down to the drain line of the units
-    unit_s = pin_x[("S", "P")] + pin_x[("S", "N")]
-    line(canvas, "met1", y_tail, min(unit_s), max(unit_s))
-    xp_x = pin_x[("D", "P")] + pair_buses[("strip", "XP")][1] + ln1[("strip", "XP")][1]
+    # Lines: TAIL across, XP from the left trim row through the pair, XN
+    # from the pair to the right trim row. The XN trim drains reach the XN
+    # line directly, so the two drains need no step between lines.
+    trim_s = trim["P"]["S"] + trim["N"]["S"]
+    line(canvas, "met1", y_tail, min(trim_s), max(trim_s))
+    xp_x = trim["P"]["D"] + pair_buses[("strip", "XP")][1] + ln1[("strip", "XP")][1]
     line(canvas, "met1", y_drain, min(xp_x), max(xp_x))
-    step = ln2_x - 250
-    xn_x = pair_buses[("strip", "XN")][1] + ln2[("strip", "XN")][1] + [step]
+    xn_x = trim["N"]["D"] + pair_buses[("strip", "XN")][1] + ln2[("strip", "XN")][1]
     line(canvas, "met1", y_xn, min(xn_x), max(xn_x))
-    xn_units = pin_x[("D", "N")] + [step]
-    line(canvas, "met1", y_drain, min(xn_units), max(xn_units))
-    canvas.box("met1", step - 145, y_drain, step + 145, y_xn)
-    assert min(xn_units) - 205 - (max(xp_x) + 205) >= 140
     line(canvas, "met1", y_out, x_outn, ln1[("strip", "OUTN")][1][0])
     line(canvas, "met1", y_out, x_outp, ln2[("strip", "OUTP")][1][0])
 
-    # pair gates
+    # pair gates; XTAIL goes up to SAE beside the OUTN and OUTP resets
     y_sa, xs = pair_buses[("gate", "SA")]
     x_sa, x_sab = axis - 1300, axis + 1300
     line(canvas, "met1", y_sa, min(xs), max(xs))
@@ -855,6 +948,7 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     line(canvas, "met1", y_ln_gate, min(xs), x_outp_gate)
     y_ln_gate, xs = ln2[("gate", "OUTN")]
     line(canvas, "met1", y_ln_gate, x_outn_gate, max(xs))
+    y_tail_gate, tail_gates = pair_buses[("gate", "SAE")]
 
     # ------------------------------------------------------------------
     # PMOS row: latch pair, resets and equalizer, gates down
@@ -868,21 +962,23 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     vdd_rail = y_p + 1500 + 310 + 500
     y_eqb = vdd_rail + 875
     rail = {"VDD": vdd_rail}
+    x_rs1 = ln1_x + latch_n1.width + 270
     pmos = [
         # device, x of its left end
-        (Mos("XRS5", "p", 420, 150, ["VDD", "TAIL"], ["SAE"]), axis - 8900),
         (Mos("XRS3", "p", 1000, 150, ["VDD", "XP"], ["SAE"]), axis - 7400),
+        (Mos("XRS5", "p", 420, 150, ["VDD", "TAIL"], ["SAE"]), ln1_x - 1170),
         (Mos("XLP1", "p", 1500, 300, ["OUTN", "VDD", "OUTN"], ["OUTP", "OUTP"]), ln1_x),
-        (Mos("XRS1", "p", 1000, 150, ["OUTN", "VDD"], ["SAE"]), axis - 3400),
+        (Mos("XRS1", "p", 1000, 150, ["OUTN", "VDD"], ["SAE"]), x_rs1),
         (Mos("XEQ", "p", 1000, 150, ["VDD", "SA", "SAB", "VDD"], ["EQB"] * 3), axis - 905),
-        (Mos("XRS2", "p", 1000, 150, ["VDD", "OUTP"], ["SAE"]), mirrored(axis - 3400) - 830),
+        (Mos("XRS2", "p", 1000, 150, ["VDD", "OUTP"], ["SAE"]), mirrored(x_rs1) - 830),
         (Mos("XLP2", "p", 1500, 300, ["OUTP", "VDD", "OUTP"], ["OUTN", "OUTN"]), ln2_x),
         (Mos("XRS4", "p", 1000, 150, ["XN", "VDD"], ["SAE"]), mirrored(axis - 7400) - 830),
     ]
     placed = {}
     for device, x0 in pmos:
         placed[device.name] = place(canvas, device, x0, y_p, rails=rail)
-    p_left, p_right = pmos[0][1], pmos[-1][1] + pmos[-1][0].width
+    p_left = min(x0 for _, x0 in pmos)
+    p_right = max(x0 + device.width for device, x0 in pmos)
     canvas.box("psdm", p_left - 125, y_p - 125, p_right + 125, y_p + 1500 + 125)
     canvas.box("nwell", p_left - 400, y_p - 180, p_right + 400, vdd_rail + 385)
     vdd_strips = [x for buses in placed.values() for x in buses.get(("strip", "VDD"), (0, []))[1]]
@@ -903,8 +999,12 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     y, xs = placed["XEQ"][("gate", "EQB")]
     line(canvas, "met1", y, min(xs), max(xs))
     wires.vertical(axis, y, y_eqb, vias=[y], via2=[y_eqb])
-    canvas.via3(axis, y_sae)
-    canvas.box("met4", axis - 165, y_sae_tail - 165, axis + 165, y_sae + 165)
+
+    # XTAIL up to the SAE vias of XRS1 and XRS2
+    for x_gate, name in zip(tail_gates, ("XRS1", "XRS2")):
+        y, xs = placed[name][("gate", "SAE")]
+        line(canvas, "met1", y_tail_gate, x_gate, xs[0])
+        wires.vertical(xs[0], y_tail_gate, y, vias=[y_tail_gate])
 
     # SA and SAB up to the equalizer
     y, xs = placed["XEQ"][("strip", "SA")]
@@ -915,11 +1015,11 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
     wires.vertical(x_sab, y_sab, y, vias=[y_sab, y])
 
     # XP, XN and TAIL up to their resets
-    for name, net, y_line in (("XRS3", "XP", y_drain), ("XRS4", "XN", y_drain), ("XRS5", "TAIL", y_tail)):
+    for name, net, y_line in (("XRS3", "XP", y_drain), ("XRS4", "XN", y_xn), ("XRS5", "TAIL", y_tail)):
         y, xs = placed[name][("strip", net)]
         line(canvas, "met1", y, xs[0], xs[0])
         wires.vertical(xs[0], y_line, y, vias=[y_line, y])
-    line(canvas, "met1", y_tail, placed["XRS5"][("strip", "TAIL")][1][0], max(unit_s))
+    assert min(trim_s) <= placed["XRS5"][("strip", "TAIL")][1][0]
 
     # latch pair: drains up, gates across
     y, xs = placed["XLP1"][("strip", "OUTN")]
@@ -999,8 +1099,7 @@ def draw_amplifier(layout, unit_cell, unit_pins, unit_rails):
 def draw_bank(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    unit_cell, unit_pins, unit_rails = draw_trim_unit(layout)
-    amp, width, height, ports = draw_amplifier(layout, unit_cell, unit_pins, unit_rails)
+    amp, width, height, ports = draw_amplifier(layout)
 
     top = Canvas(layout, "sense_bank")
     for i in range(4):
