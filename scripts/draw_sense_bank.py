@@ -867,9 +867,9 @@ def draw_amplifier(layout):
     y_out = y_xn + BUS_PITCH
     y_core = y_out + 310
     trim = {}
-    for side, drain_line in (("P", y_drain), ("N", y_xn)):
+    for side in "PN":
         canvas.reflect = axis if side == "N" else None
-        trim[side] = draw_trim_side(canvas, x_inner, y_dev, y_tail, drain_line, enable_y, x_tail_vss)
+        trim[side] = draw_trim_side(canvas, x_inner, y_dev, y_tail, y_drain, enable_y, x_tail_vss)
         canvas.reflect = None
     trim["N"]["S"] = [mirrored(x) for x in trim["N"]["S"]]
     trim["N"]["D"] = [mirrored(x) for x in trim["N"]["D"]]
@@ -894,7 +894,11 @@ def draw_amplifier(layout):
     # ------------------------------------------------------------------
     # input pair and NMOS latch pair, strips down to the lines
     # ------------------------------------------------------------------
-    lines = {"TAIL": y_tail, "XP": y_drain, "XN": y_xn}
+    # Under the pair TAIL drops one pitch, out of the way of XP, which
+    # otherwise ran over it alone there. The outer TAIL strips reach both
+    # levels on the li straps that they share with the inner trim S strips.
+    y_tail_pair = y_tail - BUS_PITCH
+    lines = {"TAIL": y_tail_pair, "XP": y_drain, "XN": y_xn}
     pair_buses = place(canvas, pair, pair_x, y_core, flipped=True, rails=lines)
     latch_n1 = Mos("XLN1", "n", 2000, 300, ["XP", "OUTN", "XP"], ["OUTP", "OUTP"])
     latch_n2 = Mos("XLN2", "n", 2000, 300, ["XN", "OUTP", "XN"], ["OUTN", "OUTN"])
@@ -906,7 +910,7 @@ def draw_amplifier(layout):
     ln1 = place(canvas, latch_n1, ln1_x, y_core, flipped=True,
                 rails={"XP": y_drain, "OUTN": y_out})
     ln2 = place(canvas, latch_n2, ln2_x, y_core, flipped=True,
-                rails={"XN": y_xn, "OUTP": y_out})
+                rails={"XN": y_drain, "OUTP": y_out})
     canvas.box("nsdm", ln1_x - 125, y_core - 125, ln2_x + latch_n2.width + 125, y_core + pair.w + 125)
 
     # XTAIL sources: a metal-1 strap down each VSS strip, then metal 2 to the
@@ -926,15 +930,27 @@ def draw_amplifier(layout):
     x_outn, x_outp_gate = ln1_x - 30, pair_x - 250
     x_outp, x_outn_gate = mirrored(x_outn), mirrored(x_outp_gate)
 
+    # Resets of XP, TAIL and XN in the PMOS row, whose columns land on the
+    # lines. The TAIL column stands 1.6 um from the OUTN column, since beside
+    # XLP1 it put 0.75 fF between TAIL and OUTN alone.
+    x_rs3, x_rs5 = axis - 8500, axis - 7400
+    x_reset = {"XP": x_rs3 + 660, "TAIL": x_rs5 + 660, "XN": mirrored(x_rs3 + 660)}
+
     # Lines: TAIL across, XP from the left trim row through the pair, XN
-    # from the pair to the right trim row. The XN trim drains reach the XN
-    # line directly, so the two drains need no step between lines.
-    trim_s = trim["P"]["S"] + trim["N"]["S"]
-    line(canvas, "met1", y_tail, min(trim_s), max(trim_s))
-    xp_x = trim["P"]["D"] + pair_buses[("strip", "XP")][1] + ln1[("strip", "XP")][1]
+    # through the pair and right, where it steps down to the drain line of
+    # the right trim row and XLN2, the mirror image of XP on the left
+    trim_s = trim["P"]["S"] + trim["N"]["S"] + [x_reset["TAIL"]]
+    line(canvas, "met1", y_tail, min(trim_s), x_inner)
+    line(canvas, "met1", y_tail, mirrored(x_inner), max(trim_s))
+    line(canvas, "met1", y_tail_pair, x_inner, mirrored(x_inner))
+    xp_x = trim["P"]["D"] + pair_buses[("strip", "XP")][1] + ln1[("strip", "XP")][1] + [x_reset["XP"]]
     line(canvas, "met1", y_drain, min(xp_x), max(xp_x))
-    xn_x = trim["N"]["D"] + pair_buses[("strip", "XN")][1] + ln2[("strip", "XN")][1]
+    step = max(xp_x) + 550
+    xn_x = pair_buses[("strip", "XN")][1] + [step]
     line(canvas, "met1", y_xn, min(xn_x), max(xn_x))
+    xn_x = trim["N"]["D"] + ln2[("strip", "XN")][1] + [step, x_reset["XN"]]
+    line(canvas, "met1", y_drain, min(xn_x), max(xn_x))
+    canvas.box("met1", step - 145, y_drain, step + 145, y_xn)
     line(canvas, "met1", y_out, x_outn, ln1[("strip", "OUTN")][1][0])
     line(canvas, "met1", y_out, x_outp, ln2[("strip", "OUTP")][1][0])
 
@@ -965,14 +981,14 @@ def draw_amplifier(layout):
     x_rs1 = ln1_x + latch_n1.width + 270
     pmos = [
         # device, x of its left end
-        (Mos("XRS3", "p", 1000, 150, ["VDD", "XP"], ["SAE"]), axis - 7400),
-        (Mos("XRS5", "p", 420, 150, ["VDD", "TAIL"], ["SAE"]), ln1_x - 1170),
+        (Mos("XRS3", "p", 1000, 150, ["VDD", "XP"], ["SAE"]), x_rs3),
+        (Mos("XRS5", "p", 420, 150, ["VDD", "TAIL"], ["SAE"]), x_rs5),
         (Mos("XLP1", "p", 1500, 300, ["OUTN", "VDD", "OUTN"], ["OUTP", "OUTP"]), ln1_x),
         (Mos("XRS1", "p", 1000, 150, ["OUTN", "VDD"], ["SAE"]), x_rs1),
         (Mos("XEQ", "p", 1000, 150, ["VDD", "SA", "SAB", "VDD"], ["EQB"] * 3), axis - 905),
         (Mos("XRS2", "p", 1000, 150, ["VDD", "OUTP"], ["SAE"]), mirrored(x_rs1) - 830),
         (Mos("XLP2", "p", 1500, 300, ["OUTP", "VDD", "OUTP"], ["OUTN", "OUTN"]), ln2_x),
-        (Mos("XRS4", "p", 1000, 150, ["XN", "VDD"], ["SAE"]), mirrored(axis - 7400) - 830),
+        (Mos("XRS4", "p", 1000, 150, ["XN", "VDD"], ["SAE"]), mirrored(x_rs3) - 830),
     ]
     placed = {}
     for device, x0 in pmos:
@@ -1015,11 +1031,11 @@ def draw_amplifier(layout):
     wires.vertical(x_sab, y_sab, y, vias=[y_sab, y])
 
     # XP, XN and TAIL up to their resets
-    for name, net, y_line in (("XRS3", "XP", y_drain), ("XRS4", "XN", y_xn), ("XRS5", "TAIL", y_tail)):
+    for name, net, y_line in (("XRS3", "XP", y_drain), ("XRS4", "XN", y_drain), ("XRS5", "TAIL", y_tail)):
         y, xs = placed[name][("strip", net)]
+        assert xs[0] == x_reset[net]
         line(canvas, "met1", y, xs[0], xs[0])
         wires.vertical(xs[0], y_line, y, vias=[y_line, y])
-    assert min(trim_s) <= placed["XRS5"][("strip", "TAIL")][1][0]
 
     # latch pair: drains up, gates across
     y, xs = placed["XLP1"][("strip", "OUTN")]
