@@ -39,3 +39,9 @@ section 5). Its share of the 0.6 pJ has not been simulated.
 Open. ``gamsram.toml`` gets no layout key for ``sense_bank`` until the
 extracted read energy meets 4 pJ, and ``signoff/pending`` says so. The next
 step is the ``energy`` bench on the extraction, then the device areas.
+
+The TAIL copy is removed in commit 2ae3955, where the two XTAIL fingers stand
+at the ends of the input pair in place of the shorted dummies. TAIL of
+amplifier 0 now carries 5.70 um2 of n-diffusion in the extraction, against
+16.39 um2 before (Sense bank layout, section 5). The read energy has not
+been simulated on the new extraction.

@@ -11,9 +11,10 @@ Sense bank layout
 ``sense_bank`` is drawn by ``scripts/draw_sense_bank.py`` with ``klayout.db``
 on the SKY130 GDS layers, and ``make layout`` writes
 ``build/gds/sense_bank.gds``. The bank is four copies of one amplifier cell,
-``sense_bank_amp``, placed side by side, 169.60 x 35.57 um in all. Each
-amplifier holds the devices of one ``sense_bank_amp`` of the schematic, with
-its 14 trim units as instances of the subcell ``sense_bank_trim_unit``.
+``sense_bank_amp``, placed side by side, 84.00 x 32.91 um in all. Each
+amplifier holds the devices of one ``sense_bank_amp`` of the schematic. Its
+six trim devices stand in two rows, one on each side of the amplifier's
+axis, drawn in the amplifier cell itself.
 
 .. image:: sense_bank_layout.png
    :width: 100 %
@@ -23,8 +24,9 @@ its 14 trim units as instances of the subcell ``sense_bank_trim_unit``.
 2. Floorplan
 ------------
 
-An amplifier cell is 42.40 um wide and is built in bands, listed below from
-the bottom up.
+An amplifier cell is 21.00 um wide, the width of its select row with 1 um
+to each edge, rounded up to 0.2 um. It is built in the bands listed below
+from the bottom up.
 
 ===== ========================================= ==================================
 Band  Contents                                  Wiring
@@ -33,10 +35,11 @@ Band  Contents                                  Wiring
                                                 MAG2 on metal-3 tracks
 2     enable channel                            ENP0 to ENP2 left, ENN0 to ENN2
                                                 right, on metal 3
-3     7 trim units each side, tail device XTAIL TAIL and drain pads on metal 1
-      between them
+3     trim rows, 3 devices each side, with      VSS and VDD rails, G and ENB on
+      their switch drivers under them           metal 2
 4     metal-1 lines                             TAIL, XP, XN, OUTN, OUTP
-5     input pair XIN, NMOS latch pair beside it strips down to the lines of band 4
+5     input pair XIN with XTAIL at its ends,    strips down to the lines of band 4
+      NMOS latch pair beside it
 6     metal-3 lines                             OUTN and OUTP crossings, SAE
 7     PMOS latch pair, resets, equalizer        gates down, drains up, VDD rail
 8     EQB line, then XBN, XQ, XL2, XL1, XBP     shared poly, li1 straps, SETQ
@@ -47,20 +50,20 @@ Band  Contents                                  Wiring
 The core of bands 3 to 7 is placed by hand around the pair. The input pair
 and the NMOS latch pair are drawn upside down, so that their sources and
 drains reach the metal-1 lines of band 4 through short li1 straps, and the
-trim units under the lines reach the same lines from below. TAIL, XP and XN
-therefore need no via above metal 1 between the pair, the latch pair and the
-units. XP runs on one line from the left units through the pair. XN takes a
-second line through the pair and steps down to the drain line of the right
-units beside XLN2. XTAIL stands under the pair, between the two unit groups,
-and its SAE gate reaches the SAE line through a metal-4 strap on the axis.
+trim devices under the lines reach the same lines from below. TAIL, XP and
+XN therefore need no via above metal 1 between the pair, the latch pair and
+the trim devices. XP runs on one line from the left trim row through the
+pair. XN takes a second line through the pair and steps down to the drain
+line of the right trim row just outside the pair, so beyond the pair XN
+lies exactly where XP lies on the left. TAIL runs one pitch lower under the
+pair than under the trim rows, so that XP does not run over it there.
 
-The two unit groups are 6.40 um apart, so the S strip of the innermost unit
-on each side lies exactly under the outer TAIL strip of the pair, and both
-reach the TAIL line through the same contact. Any other place within the
-pair's strip pitch leaves the two li straps closer than the li spacing. The
-NMOS latch pair stands 0.42 um from the input pair, so that the outer XP
-(XN) strip of XLN1 (XLN2) clears the nearest unit drain strip by the mcon
-spacing.
+The inner S strip of each trim row lies exactly under the outer TAIL strip
+of the pair, and both reach the TAIL line through one li strap and contact.
+The outer drain strip of XLN1 (XLN2) stands on the drain strip shared by
+trim weights 1 and 2 of its side, so the two share their contact to the XP
+(XN) line, and the latch pair keeps its place when the lengths of weights 2
+and 4 change.
 
 The PMOS band faces the NMOS band gate to gate. Each latch drain node has one
 metal-2 column (OUTN left, OUTP right) from its line in band 4 through the
@@ -71,14 +74,22 @@ band 6 joins the two columns. The OUTN crossing runs three tracks below the
 OUTP crossing, because on adjacent tracks they coupled the two outputs by
 2.4 fF. A VDD metal-3 shield runs one track below SAE and another one track
 below the OUTN crossing, both strapped on metal 4 to the VDD spine, so SAE
-couples to neither output more than to the other (see the note "Systematic
-offset of the drawn sense bank"). The XP, XN and TAIL resets get short metal-2 columns from their
-lines. EQB runs above the PMOS band, away from SAE, because the two
-bank-wide metal-3 lines side by side put 18 fF on SAE.
+couples to neither output more than to the other (Systematic offset of the
+drawn sense bank, section 3). The XP, XN and TAIL resets get short metal-2
+columns from their lines. The TAIL reset stands beside the XP reset at the
+left end of the PMOS band, 1.6 um from the OUTN column, because beside XLP1
+its column put 0.75 fF between TAIL and OUTN alone. EQB runs above the PMOS
+band, away from SAE, because the two bank-wide metal-3 lines side by side
+put 18 fF on SAE.
 
 Band 1 is a slot row. Each gate is one slot, with its NMOS under its PMOS
 and the row's channel between them. In a slot every net has one metal-2
-column, which ends on the net's metal-3 track in the channel.
+column, which ends on the net's metal-3 track in the channel. The enable
+columns of the select gates rise to their tracks in band 2, and the ENB
+columns of the trim drivers come down to the same tracks. Where a driver
+column and a select column would overlap between two tracks, the drawing
+places them at least 420 nm apart or, for the same net, on one x, and the
+script checks this as it draws.
 
 Band 8 is drawn like a standard-cell row by ``draw_latch_row()``. The NMOS
 devices stand on a VSS rail and the PMOS devices hang from a VDD rail, both
@@ -103,168 +114,177 @@ VDD and VSS on metal-1 rails.
 
 The input pair XIN1 and XIN2 is one diffusion of 8 fingers of 3.0/0.3 um, in
 pairs of fingers ordered A B B A, so both devices have their centroid on the
-amplifier's axis. A dummy finger at each end has gate, source and drain on
-TAIL, its gate tied to the outer strip in li1, and LVS drops it. The NMOS
-latch pair and the PMOS latch pair stand mirrored about the axis, and so do
-the resets of OUTN and OUTP, of XP and XN, and the latch columns. The
-crossings are mirror images in x but lie on different tracks, each with a
-VDD shield as its nearest neighbour on the SAE side or below.
+amplifier's axis. The two fingers of XTAIL (2.0/0.15 um each) stand at the
+ends of the same diffusion, where dummies stood before, with a VSS strip
+outside each. Each outer XIN1 finger therefore still has a gate beside it at
+the finger pitch, and the diffusion runs on past it, at both ends alike.
+The diffusion narrows from 3.0 to 2.0 um within the outer TAIL strips,
+0.25 um from the XIN1 gate. XTAIL takes its SAE contacts on the bus level
+of SAB, outside the SAB bus, and reaches the SAE vias of XRS1 and XRS2 on
+short metal-2 columns. Its sources reach the VSS rail of band 3 through a
+metal-1 strap down each VSS strip and a metal-2 column.
 
-The trim units of the XP side stand left of the axis and those of the XN side
-are their mirror images on the right. They are listed below from the axis
-outwards. The weight-4, weight-2 and weight-1 units each have their centroid
-in the middle of the group, so a gradient along the row moves every weight
-alike.
+The NMOS latch pair and the PMOS latch pair stand mirrored about the axis,
+and so do the resets of OUTN and OUTP, of XP and XN, and the latch columns.
+The crossings are mirror images in x but lie on different tracks, each with
+a VDD shield as its nearest neighbour on the SAE side or below.
 
-====== ================= =================
-Place  Left (XP side)    Right (XN side)
-====== ================= =================
-1      P2A               N2A
-2      P1A               N1A
-3      P2B               N2B
-4      P0                N0
-5      P2C               N2C
-6      P1B               N1B
-7      P2D               N2D
-====== ================= =================
+The trim row of the XN side is the mirror image of that of the XP side about
+the axis, so each weight stands at the same distance from the axis on both
+sides. The devices are listed below from the axis outwards.
 
-Every second unit is mirrored, so that neighbours share their S or D strip.
-The units at places 1, 3, 5 and 7 (weight 4) therefore conduct towards the
-axis and those at places 2, 4 and 6 (weights 2 and 1) away from it. Each
-unit on the right is the mirror image of its partner on the left, so the
-two sides stay alike in orientation as well as in place.
+====== ========================= =========================
+Place  Left (XP side)            Right (XN side)
+====== ========================= =========================
+1      XTP0, weight 1            XTN0, weight 1
+2      XTP1, weight 2            XTN1, weight 2
+3      XTP2, weight 4            XTN2, weight 4
+====== ========================= =========================
 
-4. Trim unit
+4. Trim rows
 ------------
 
-The trim unit is drawn by ``draw_trim_unit()`` in
-``scripts/draw_sense_bank.py`` and nowhere else. It is the subcell
-``sense_bank_trim_unit``, 2.40 um wide from the middle of its S strip to the
-middle of its D strip. Its switch driver (XP1, XN1) is drawn upside down at
-the bottom. Above the VSS rail that taps them, the unit XM1 (0.42/1.6) and
-its source switch XM2 (0.42/0.15) share one diffusion, in the order S, XM2,
-an uncontacted MID strip of 0.31 um, XM1 and D. The gate contacts are below
-the diffusion. G reaches XM2 on metal 1 from the driver's metal-2 column,
-and a second metal-2 column carries VDD from the driver's supply bus to the
-gate of XM1. The contact of XM2 sits 20 nm off its gate towards MID, so that
-it clears the contact of the mirrored neighbour across the shared S strip.
-ENB enters on metal 2 at the bottom edge. S and D end on metal-1 pads under
-the TAIL and XP (or XN) lines of the amplifier.
+Each trim row is drawn by ``draw_trim_side()`` in
+``scripts/draw_sense_bank.py``, once for the XP side and once, reflected
+about the axis, for the XN side. The three devices of a side and their
+source switches share one diffusion, in the order given below from the
+axis outwards. Weight 2 is turned round, so that it shares its D strip with
+weight 1 and its S strip with weight 4.
+
+==== =========================================================
+Part Strips and gates
+==== =========================================================
+1    S (TAIL), XM2 of weight 1, MID, XM1 of weight 1, D (XP)
+2    XM1 of weight 2, MID, XM2 of weight 2, S (TAIL)
+3    XM2 of weight 4, MID, XM1 of weight 4, D (XP)
+==== =========================================================
+
+The sizes of every XM1 and XM2 are the constants ``TRIM1_W`` to
+``TRIM4_SWITCH_L`` at the top of the script, and every other length of the
+row follows from them. An uncontacted MID strip is 0.31 um wide, or 0.34 um
+where the switch and the device differ in width. Where two gates of one
+strip differ in width, as at the 0.84 um switch of weight 4, the wider
+diffusion reaches 0.25 um into the strip and the strip's contacts stay
+within the narrower one. The script was run at L2 = 0.9 um with L4 =
+0.45 um, and at L2 = 0.6 um with L4 = 0.25 um, each against a copy of the
+schematic with the same lengths, and both drawings passed DRC in both decks
+and LVS (``signoff run signoff/sense_bank.toml --only drc,lvs -j 1``). The
+weight-4 switch was also drawn at 0.42, 0.63 and 1.0 um with the same
+result.
+
+The gate contacts are below the diffusion. The three XM1 gates drop on li
+into a VDD rail under the row. Each switch gate takes G on metal 1 from a
+metal-2 column of its driver. The drivers (XP1 0.84/0.15, XN1 0.42/0.15)
+stand between that VDD rail and a VSS rail below, at fixed places, so a
+change of L2 or L4 moves only the metal-1 jogs of G. ENB leaves each driver
+on metal 2 down to its enable track. S and D reach the TAIL and XP (XN)
+lines on li.
 
 5. Wiring and junction loads
 ----------------------------
 
 The wiring capacitance of amplifier 0, summed from the capacitors of the
 extraction that ``signoff extract signoff/sense_bank.toml sense_bank``
-writes, is given below for the first drawing, for the redrawn core with the
-old latch row, for the drawing with the old trim unit and the crossover
-shields (commit 62f6221, extracted against the schematic of its unit), and
-for the present drawing. SAE and EQB are bank-wide. The last two columns
-come from ``python3 scripts/net_loads.py build/extracted/sense_bank.spice``
-with the net names of amplifier 0 (``xa0_tail`` and so on).
+writes, is given below for the drawing with seven trim units a side (commit
+73bf494, extracted against the schematic of its units), for the first
+drawing of three devices a side with XTAIL at the pair ends (commit
+2ae3955), and for the present drawing (commit a526e6b). SAE and EQB are
+bank-wide. The figures come from
+``python3 scripts/net_loads.py build/extracted/sense_bank.spice`` with the
+net names of amplifier 0 (``xa0_tail`` and so on) and ``SAE`` and ``EQB``.
 
-============== ============ =========== ============ ==========
-Net            First (fF)   Core (fF)   Old unit     Now (fF)
-                                        (fF)
-============== ============ =========== ============ ==========
-TAIL           50.3         13.3        13.5         12.5
-XP             29.6         7.7         7.8          7.5
-XN             30.8         7.0         7.1          6.8
-OUTN           15.3         8.3         6.8          6.8
-OUTP           15.1         8.4         6.8          6.8
-OUTN to OUTP                2.4         1.2          1.2
-SETQ           3.5          3.7         1.5          1.5
-RSTQ           4.2          4.5         1.3          1.3
-QL             5.4          5.4         1.2          1.2
-QB             6.6          6.5         2.1          2.1
-Q0             2.5          2.2         0.8          0.8
-SAE            48.6         30.6        34.7         34.9
-EQB            25.2         22.9        23.2         23.4
-All wiring     1174         732         705          750
-============== ============ =========== ============ ==========
+============== ============== ============== ==============
+Net            Seven units    First redraw   Now (fF)
+               (fF)           (fF)
+============== ============== ============== ==============
+TAIL           12.5           7.3            7.1
+XP             7.5            5.4            5.3
+XN             6.8            4.5            4.7
+OUTN           6.8            7.2            6.8
+OUTP           6.8            6.7            6.6
+SAE            34.9           22.9           23.0
+EQB            23.4           15.0           15.0
+All wiring     750            431            433
+============== ============== ============== ==============
 
-TAIL, XP and XN are at about a quarter of their first load. The latch nodes
-fell to about a third when the slot row gave way to the compact row, and Q0
-lost its metal-3 track. OUTN and OUTP each still cross the axis once on
-metal 3, and the shorter crossings three tracks apart halved their mutual
-capacitance. The OUTN to OUTP row is part of both nets' totals. The new
-unit added 45 fF of wiring in all, but 59 fF of it is on VDD and 14 fF on
-VSS (the VDD columns to the unit gates and the wider cell), which do not
-swing. TAIL, XP and XN lost 0.2 to 1.0 fF each, since the shared strips
-shorten their lines and pads.
+SAE and EQB fell by a third with the narrower cell. The shorter lines took
+about 2 fF from XP and from XN, and 5 fF from TAIL. In the first redraw the TAIL reset
+stood beside XLP1, and its column raised OUTN 0.5 fF above OUTP. The
+present drawing moved it, stepped XN down to the drain line as XP runs, and
+dropped TAIL a pitch under the pair. OUTN and OUTP now differ by 0.23 fF
+and XP and XN by 0.6 fF, against 0.06 fF and 0.7 fF with seven units. Most
+of the XP excess is TAIL coupling (2.07 fF on XP, 1.36 fF on XN), because
+XP runs over TAIL through the pair and XN does not.
 
 The n-diffusion of the nodes that swing on every read is given below, as
 the sums of ``ad`` and ``as`` (area) and of ``pd`` and ``ps`` (perimeter)
 over the devices of amplifier 0, from the same script. The schematic column
-sums the values written beside its devices. The p-diffusion did not change
-(0.14 um2 on TAIL, 0.34 um2 on XP and XN, 1.36 um2 on OUTN and OUTP).
+sums the values written beside the devices of the present schematic. The
+p-diffusion did not change (0.14 um2 on TAIL, 0.34 um2 on XP and XN, 1.36
+um2 on OUTN and OUTP).
 
 ======= ================== ================== ==================
-Net     Schematic          Old unit           Now
+Net     Schematic          Seven units        Now
         (um2, um)          (um2, um)          (um2, um)
 ======= ================== ================== ==================
-TAIL    9.83, 77.6         18.11, 135.4       16.39, 117.2
-XP      5.49, 43.1         4.40, 33.4         3.97, 28.8
-XN      5.49, 43.1         4.40, 33.4         3.97, 28.8
+TAIL    9.09, 67.9         16.39, 117.2       5.70, 41.2
+XP      5.01, 37.4         3.97, 28.8         3.69, 25.8
+XN      5.01, 37.4         3.97, 28.8         3.69, 25.8
 OUTN    1.16, 8.6          0.68, 4.7          0.68, 4.7
 OUTP    1.16, 8.6          0.68, 4.7          0.68, 4.7
 ======= ================== ================== ==================
 
-The shared strips took 0.43 um2 from XP and from XN, and 0.86 um2 from
-TAIL, where the units of both sides meet. The drawn
-TAIL diffusion is 8.96 um2 (7.14 on the pair, 0.68 on XTAIL and 1.14 on the
-unit S strips), but the extraction carries it twice. Magic writes the whole
-net's diffusion, 8.96 um2 and 63.6 um, once more as the source of one of
-the two shorted dummies at the ends of the input pair, on top of the share
-that each device gets. LVS drops the dummies, but they stay in the netlist
-that the benches simulate. At the kit's junction capacitance this copy is
-worth about 14 fF with TAIL at ground and 9 fF at 1.8 V, on a node that
-swings on every read. Dummies whose diffusion is off TAIL would remove it, but the
-diffusion must still run on past the outer fingers, which are both XIN1
-fingers, or XIN1 loses the diffusion length that XIN2 keeps. One way is to
-draw the two fingers of XTAIL at the ends of the pair in place of the
-dummies, with a VSS path to the ends of the pair. This has not been drawn.
+With seven units a side, Magic wrote the whole TAIL diffusion (8.96 um2 and
+63.6 um) a second time as the source of one of the two shorted TAIL dummies
+at the ends of the input pair, worth 9 to 14 fF on TAIL at the kit's
+junction capacitance. No shorted device touches TAIL now, so the
+extraction carries the drawn TAIL diffusion once. Three devices a side also
+need fewer S strips than fourteen units. XP and XN lost 0.28 um2 each with
+the fewer drain strips.
 
 6. Results
 ----------
 
 The figures below come from ``signoff run signoff/sense_bank.toml -j 1`` on
-the committed drawing, which ends SIGNOFF PASS.
+commit a526e6b, which ends SIGNOFF PASS.
 
 =========================== ============================================
 Check                       Result
 =========================== ============================================
 DRC, kit KLayout deck       pass, no violation
 DRC, Magic full rules       pass, no violation
-LVS, Magic and netgen       pass, 444 devices and 32 ports
-Area                        6081.0 um2
-Wiring capacitance          750 fF
+LVS, Magic and netgen       pass, 316 devices and 32 ports
+Area                        2788.4 um2
+Wiring capacitance          433 fF
 Planted fault               trim_drain_open caught by LVS
 =========================== ============================================
 
 The sense delay, SAE rise to Q over the timed reads, is given below. The
 extracted figures are the values of that run at each corner, and the
 schematic figures come from
-``signoff sim signoff/sense_bank.toml sense --corner C --samples 0 -j 1 --schematic``.
-The limit is 1.4 ns at every corner.
+``signoff sim signoff/sense_bank.toml sense --corner C --samples 0 -j 1 --schematic``
+on the same commit. The limit is 1.4 ns at every corner.
 
 ============= ===== ============== ============== ========
 Corner        VDD   Extracted (ns) Schematic (ns) Status
 ============= ===== ============== ============== ========
-tt            1.8   0.63 to 0.64   0.46 to 0.47   met
-ss            1.5   1.29 to 1.30   0.89 to 0.90   met
-ff            1.95  0.48 to 0.49   0.35 to 0.36   met
-fast_n_hot    1.5   0.97 to 0.98   0.70 to 0.70   met
-slow_n_cold   1.5   1.03 to 1.04   0.72 to 0.74   met
+tt            1.8   0.54 to 0.55   0.42 to 0.43   met
+ss            1.5   1.11 to 1.12   0.83 to 0.85   met
+ff            1.95  0.41 to 0.42   0.32 to 0.33   met
+fast_n_hot    1.5   0.82 to 0.85   0.65 to 0.65   met
+slow_n_cold   1.5   0.89 to 0.89   0.67 to 0.69   met
 ============= ===== ============== ============== ========
 
-The margin at ``ss`` is 104 ps. The drawing with the old unit (commit
-62f6221, against the schematic of its unit) gave 1.21 to 1.22 ns extracted
-and 0.82 to 0.83 ns on the schematic at ``ss`` with the same commands, a
-margin of 185 ps. The new unit loads XP and XN with the channel of XM1 at
-every code (Offset trim of the sense amplifier, section 2), so 70 ps of the
-81 ps lost are in the schematic, and the extraction adds 0.39 ns to the
-schematic against 0.38 ns before. Before the latch row was redrawn, the wider
-latch met the row with about 10 ps and raised the standby current at ``ff``
-over its limit (Standby current of the wider SR latch, section 2). The first
-drawing missed the row (``doc/failure-sense-bank-extracted.rst``).
+The margin at ``ss`` is 278 ps, against 104 ps with seven units (1.29 to
+1.30 ns extracted and 0.89 to 0.90 ns on the schematic of its units). The
+extraction adds 0.28 ns to the schematic at ``ss``, against 0.39 ns before.
+The first redraw gave 1.11 to 1.18 ns at ``ss`` with the same command, and
+the spread between reads narrowed once its OUTN excess was removed.
+Before the latch row was redrawn, the wider latch met the row with about
+10 ps and raised the standby current at ``ff`` over its limit (Standby
+current of the wider SR latch, section 2). The first drawing missed the row
+(Drawn sense bank: offset and sense delay).
+
+The trimmed offset and the read energy have not been simulated on this
+extraction. The ``trim_direction`` bench, which found the systematic offset
+of the earlier drawing, has not been run on it either.
