@@ -783,7 +783,6 @@ def input_pair():
 
 
 SELECT_NETS = ["SIGN", "SIGNB", "MAG0", "MAG1", "MAG2"]
-SELECT_SHIFT = 0
 # G columns of the trim drivers, out from the inner S strip. Their ENB
 # columns, 345 nm further out, fall beside or exactly on the select columns
 # that rise to the same tracks.
@@ -817,7 +816,7 @@ def draw_amplifier(layout):
     select = [nand(f"XSELP{k}", f"MAG{k}", "SIGNB", f"ENP{k}") for k in (2, 1, 0)]
     select += [inverter("XIS", "SIGN", "SIGNB")]
     select += [nand(f"XSELN{k}", f"MAG{k}", "SIGN", f"ENN{k}") for k in (0, 1, 2)]
-    width = 200 * -(-(row_width(select) + 2 * (abs(SELECT_SHIFT) + EDGE)) // 200)
+    width = 200 * -(-(row_width(select) + 2 * EDGE) // 200)
     axis = width // 2
     rails = []              # (net, y) of every metal-1 rail
     mirrored = lambda x: 2 * axis - x
@@ -826,7 +825,7 @@ def draw_amplifier(layout):
     # select row and the channel of trim enables above it
     # ------------------------------------------------------------------
     columns, channel, row_rails, top = device_row(
-        canvas, select, axis - row_width(select) // 2 + SELECT_SHIFT, 0, SELECT_NETS)
+        canvas, select, axis - row_width(select) // 2, 0, SELECT_NETS)
     rails += list(row_rails.items())
     enable_y = {k: top + 500 + k * TRACK_PITCH for k in range(3)}
     enable_x = {}
