@@ -63,12 +63,48 @@ Maximum time step 2 ns            ``pattern``, ``tt``,    369 s     351 s     no
                                   1.5 V
 Maximum time step 0.4 ns          ``bitcell``, ``ss``, 8  26.1 s    22.5 s    no
                                   samples
+Device bypass in the two          ``bitcell``, ``ss``, 8  24.1 s    21.0 s    yes
+butterfly sweeps only             samples, seed 1
+Device bypass in every analysis   ``bitcell``, ``ss``, 8  24.1 s    20.8 s    no
+                                  samples, seed 1
+SNM sweep step 10 mV to 20 mV     ``bitcell``, ``ss``, 8  24.1 s    19.8 s    no
+                                  samples, seed 1
+Default ``trtol`` in place of     ``trim``, ``ss``,       142 s     131 s     no
+``trtol=1``                       sample 10001, ngspice
+                                  alone
+``itl4=40``                       ``trim``, ``ss``,       132 s     134 s     no
+                                  sample 10001, ngspice
+                                  alone
+Device bypass                     ``trim``, ``ss``, 2     392 s     284 s     no
+                                  samples, seed 1
+Device bypass                     ``pattern``, ``ss``,    295 s     236 s     no
+                                  1.5 V
 ================================= ======================= ========= ========= ========
 
 KLU was taken on the whole-macro decks that switch (``pattern``,
 ``checkerboard``, ``energy``, ``trim_mode``) and left off the smaller ones.
 The larger time steps were left off because they gained less than the
 spread of the machine or moved a figure (the bitcell's split time by 2 ps).
+
+The last seven rows were measured with ``/usr/bin/time`` (user and system
+time) around ``signoff sim ... -j 1``, or around ngspice alone on the deck
+that signoff wrote, with two to four other runs going on the machine. In
+ngspice, device bypass reuses a transistor's last evaluation while its
+terminal voltages move by less than the tolerances. It is off by default.
+The bitcell bench now turns it on for the two DC sweeps of the butterfly and
+off again before the transient, which leaves every printed figure unchanged
+(section 3). Bypass in the transients of the ``bitcell``, ``trim`` and
+``pattern`` benches gained 14 to 28 % but moved figures, so it was not
+taken. The ``trim`` rows on ``trtol`` and ``itl4`` changed nothing, because
+the trim controller's event-driven instances already hold ``trtol`` at 1
+(section 5).
+
+The trim bench's idle stretch, 4 to 7.75 ns after each clock edge, holds 22
+of the 182 accepted time points of a cycle (sample 10001 at ``ss``), so a
+shorter clock high phase could save at most about a tenth of a sample. It
+was not built, because that is near the spread of the machine and the clock
+would leave the architecture's 12 ns. Every node that the trim bench saves
+is read by its control block, so no saved node can be dropped.
 The trim bench's clock period stays at the architecture's 12 ns, because
 the step pause and the shift timing are tied to it, and its bisection depth
 stays at 7 and 6 steps, because their last brackets (0.63 and 0.75 mV) are
@@ -116,6 +152,52 @@ read of 1 and reported the worse; the two toggle splits differed by 0.05 mV
 or less on seven of the eight amplifiers and by 0.72 mV on the eighth, which
 is under one last bracket, so a single bisection loses no resolution.
 
+The levers of the last seven rows of section 2 were compared on the runs
+below, all with ``-j 1``.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml bitcell --corner ss --samples 8 --seed 1
+   signoff sim signoff/gamsram.toml trim --corner ss --samples 2 --seed 1
+   signoff sim signoff/gamsram.toml pattern --corner ss --at vdd=1.5
+
+With bypass in the butterfly sweeps only, every figure that the bitcell runs
+printed was the same as before in all eight samples, to the last digit
+(read SNM 292.77 mV as mean minus 3 sigma, both lobes, both write flips,
+flip and split times). The butterfly points themselves moved by 0.11 uV at
+most (sample 10006, ngspice alone). With bypass in every analysis, the read
+SNM stayed the same, but the split time of sample 10004 moved from 100.37 to
+101.88 ps and the flip time of sample 10006 by 2.5 ps. With a 20 mV sweep
+step, the read SNM of sample 10002 fell from 305.19 to 302.67 mV and the
+mean minus 3 sigma from 292.77 to 292.50 mV.
+
+On the trim bench, bypass kept the code of every mismatch sample, as the
+table below shows, and moved the toggle splits by 0.57 mV at most, inside
+one last bracket. In the nominal run with the shift-out, however, the
+searched word changed from 0 to 34952, which is code 8 (sign 1, magnitude 0)
+in place of code 0 on every amplifier. Its toggle split at code zero moved
+from +0.31 to -0.20 mV. Both codes switch no unit, and the shift-out had no
+error in either run, but a figure moved, so bypass was not taken. It is the
+largest lever left on the trim bench.
+
+======== ===== ====== ====== ============ ============ ============ ============
+Sample   Amp   Code   Code   Zero,        Zero,        Trimmed,     Trimmed,
+               before after  before       after        before       after
+======== ===== ====== ====== ============ ============ ============ ============
+10001    0     0      0      +0.277 mV    +0.616 mV    +0.331 mV    +0.759 mV
+10001    1     0      0      +0.889 mV    +0.608 mV    +0.342 mV    +0.755 mV
+10001    2     0      0      +2.842 mV    +2.431 mV    +2.655 mV    +3.087 mV
+10001    3     8      8      -4.269 mV    -4.437 mV    -4.332 mV    -4.610 mV
+10002    0     2      2      +10.859 mV   +11.037 mV   +3.189 mV    +2.875 mV
+10002    1     0      0      +1.495 mV    +1.015 mV    +0.918 mV    +1.133 mV
+10002    2     0      0      -0.373 mV    +0.199 mV    -0.312 mV    -0.200 mV
+10002    3     8      8      -2.613 mV    -2.518 mV    -2.300 mV    -2.280 mV
+======== ===== ====== ====== ============ ============ ============ ============
+
+On the pattern bench at ``ss``, 1.5 V, bypass left the bit errors at zero
+but moved the read access from 3.5787 to 3.5798 ns and the wordline-to-SAE
+delay from 1.39094 to 1.39154 ns, so it was not taken either.
+
 4. Time of the runs
 -------------------
 
@@ -125,25 +207,37 @@ as in section 2, and the count of runs that ``.ci/run`` makes.
 ================================= ====== =========== ======== ============
 Run                               Count  CPU each    Peak     CPU in all
 ================================= ====== =========== ======== ============
-Bitcell, one sample               1,000  2.9 s       0.21 GB  49 min
+Bitcell, one sample               1,000  2.6 s       0.21 GB  44 min
 Pattern, 66 cycles                11     280-370 s   2.16 GB  60 min
 Checkerboard, 144 cycles          1      675 s       2.12 GB  11 min
-Trim, one mismatch sample         40     165-190 s   1.10 GB  120 min
-Trim with code shift-out          1      about 250 s 1.10 GB  4 min
+Trim, one mismatch sample         40     110-129 s   1.14 GB  80 min
+Trim with code shift-out          1      152 s       1.14 GB  3 min
 Trim mode, 19 cycles              5      216-290 s   2.13 GB  20 min
 Standby                           1      37-49 s     2.08 GB  1 min
 Sense bank drc, lvs, pex, sense   1      37 s        0.41 GB  1 min
 ================================= ====== =========== ======== ============
 
-The trim rows are at ``trtol=1`` (section 5), which the two samples at
-``ss`` measured at 165 and 187 s of analysis each. The sum is about 266
-CPU-minutes against the budget of 180, down from about 490. A whole
+The bitcell, trim and pattern rows were measured again on commit 62f6221,
+and the bitcell row with its sweep bypass, by the three commands of section
+3. The bitcell runs took 24.1 s for eight samples before the bypass and 21.0
+s after it. The two trim samples took 110 and 129 s each (106 and 125 s of
+analysis) and the shift-out run 152 s, and the pattern run at ``ss``, 1.5 V
+took 295 s, inside its earlier range. These runs shared the machine with two
+to four others, fewer than the six to eight of the earlier figures, and the
+trim samples had taken 165 and 187 s of analysis before the merge of the
+source-switched trim unit. How much of that drop is the lighter load and how
+much the new unit was not separated, so the trim row may read low against a
+CI run. The checkerboard, trim mode, standby and sense bank rows were not
+run again and keep their earlier figures.
+
+The sum is about 220 CPU-minutes against the budget of 180. A whole
 ``.ci/run`` of commit 57dd6fe in a clean clone, on the 8-core machine with
 other simulations going, printed 245 CPU-minutes and 38 minutes of wall
-time. On two cores
-(``signoff run -j 2``) the wall time would be about half of that, 133
-minutes, over the 120 minutes in which a CI run lands. The trim samples and
-the pattern runs are the next levers, and the budget is listed in
+time, and one of commit ced81eb printed 227 CPU-minutes. On two cores
+(``signoff run -j 2``) the wall time would be about half of the sum, 110
+minutes, close to the 120 minutes in which a CI run lands. Device bypass in
+the trim and pattern transients would save about 22 and 12 CPU-minutes
+(section 3) if its moved figures were accepted, and the budget is listed in
 ``signoff/pending`` until it is met.
 
 5. Time-step tolerance of the trim bench
@@ -174,3 +268,18 @@ by 0.033 mV at most, and the largest change from two bisections to one was
 0.74 mV (trimmed offset of amplifier 0 of sample 10002), inside one last
 bracket of 0.75 mV. The two-bisection runs were made on the bench of commit
 0eb7c6a with the present cells and ``trtol=1`` in a scratch copy.
+
+On the present deck the ``trtol=1`` line changes nothing. The trim
+controller runs as event-driven instances (``adc_bridge``, ``d_cosim``,
+``dac_bridge``), and with such instances in a circuit ngspice holds
+``trtol`` at 1 or below whatever the deck sets. Sample 10001 at ``ss`` gave
+3,836 accepted and 1,315 rejected time points and 21,109 iterations with
+``trtol=1``, with ``trtol=7`` and with ``itl4=40``, and the same figures,
+and sample 10002 gave the same figures with ``trtol=7`` as with ``trtol=1``.
+A deck of one resistor, one capacitor and a sine source took 88 time points
+at ``trtol=7`` and 179 at ``trtol=1``, and with one ``adc_bridge`` added it
+took 179 at both. The steps of this bench are therefore already the ones of
+``trtol=1`` everywhere, and breakpoints or a short step limit around SAE
+cannot save time here, because the tolerance outside such a window cannot
+be loosened. These runs were made with ngspice alone on the decks that
+``signoff sim`` wrote, on commit 62f6221.
