@@ -105,6 +105,7 @@ shorter clock high phase could save at most about a tenth of a sample. It
 was not built, because that is near the spread of the machine and the clock
 would leave the architecture's 12 ns. Every node that the trim bench saves
 is read by its control block, so no saved node can be dropped.
+
 The trim bench's clock period stays at the architecture's 12 ns, because
 the step pause and the shift timing are tied to it, and its bisection depth
 stays at 7 and 6 steps, because their last brackets (0.63 and 0.75 mV) are
