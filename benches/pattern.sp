@@ -26,6 +26,9 @@ xdut clk cen wen 0 a0 a1 a2 a3 a4 a5 d0 d1 d2 d3
 * KLU factors the whole-macro matrix in about 60 % of the time of the
 * default solver, with the same figures
 .options klu
+* Device bypass saves about a fifth of the CPU. It moved wordline-to-SAE by
+* 0.6 ps at ss and 0.2 ps at slow_n_cold, and read access by 1.1 ps at most.
+.options bypass=1
 .tran 0.5n {stop_ns*1n}
 
 * ============================================================================
