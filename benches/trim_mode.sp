@@ -32,6 +32,10 @@ xdut clk cen wen tm a0 a1 a2 a3 a4 a5 d0 d1 d2 d3
 * after a read a full-scale trim lost to that error in the next trim-mode
 * access. trtol=1 resolves the decision for about 45 % more CPU.
 .options trtol=1 klu
+* Device bypass saves about a fifth of the CPU. At ss it moved the wordline
+* peak by 2 uV, and the code-zero amplifiers, whose answer is the simulator's
+* rounding, answered 1 in more accesses (Q0 3 of 8 against 1, Q1 4 against 2).
+.options bypass=1
 .tran 0.5n {stop_ns*1n}
 
 .control
