@@ -248,6 +248,12 @@ XBT15 tpin15 0 0 vbench vbench trim15 sky130_fd_sc_hd__buf_2
 * (note "Amplifier decisions lost to the time step").
 .options trtol=1
 
+* Device bypass is left off, although it saves about a sixth of the CPU. It
+* reuses a transistor's last evaluation while its terminal voltages move by
+* less than reltol times their level, about 1.5 mV here, which is coarser
+* than the 0.63 mV last bracket. At ss it moved a code-zero toggle split by
+* 0.66 mV.
+
 .csparam vlevel       = {vdd}
 .csparam search_split = {search_mv*1m}
 .csparam first_edge   = {tfirst}
