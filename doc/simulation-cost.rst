@@ -77,8 +77,16 @@ Default ``trtol`` in place of     ``trim``, ``ss``,       142 s     131 s     no
                                   alone
 Device bypass                     ``trim``, ``ss``, 2     392 s     284 s     no
                                   samples, seed 1
-Device bypass                     ``pattern``, ``ss``,    295 s     236 s     no
+Device bypass                     ``pattern``, ``ss``,    295 s     236 s     yes
                                   1.5 V
+Device bypass                     ``trim``, ``ss``, 4     648 s     549 s     no
+                                  samples and shift-out,
+                                  seed 1
+Device bypass                     ``pattern``,            248 s     206 s     yes
+                                  ``slow_n_cold``, 1.5 V
+Device bypass                     ``checkerboard``,       660 s     471 s     yes
+                                  ``tt``
+Device bypass                     ``trim_mode``, ``ss``   227 s     184 s     yes
 ================================= ======================= ========= ========= ========
 
 KLU was taken on the whole-macro decks that switch (``pattern``,
@@ -86,18 +94,20 @@ KLU was taken on the whole-macro decks that switch (``pattern``,
 The larger time steps were left off because they gained less than the
 spread of the machine or moved a figure (the bitcell's split time by 2 ps).
 
-The last seven rows were measured with ``/usr/bin/time`` (user and system
+The last eleven rows were measured with ``/usr/bin/time`` (user and system
 time) around ``signoff sim ... -j 1``, or around ngspice alone on the deck
-that signoff wrote, with two to four other runs going on the machine. In
+that signoff wrote, with one to four other runs going on the machine. In
 ngspice, device bypass reuses a transistor's last evaluation while its
 terminal voltages move by less than the tolerances. It is off by default.
-The bitcell bench now turns it on for the two DC sweeps of the butterfly and
-off again before the transient, which leaves every printed figure unchanged
-(section 3). Bypass in the transients of the ``bitcell``, ``trim`` and
-``pattern`` benches gained 14 to 28 % but moved figures, so it was not
-taken. The ``trim`` rows on ``trtol`` and ``itl4`` changed nothing, because
-the trim controller's event-driven instances already hold ``trtol`` at 1
-(section 5).
+The bitcell bench turns it on for the two DC sweeps of the butterfly and off
+again before the transient, which leaves every printed figure unchanged
+(section 3). The ``pattern``, ``checkerboard`` and ``trim_mode`` benches run
+with bypass in the transient, which saved 17 to 29 % and moved every figure
+by less than its resolution. The ``bitcell`` and ``trim`` benches leave it
+off in the transient, because there it moved a figure by more than its
+resolution (section 3). The ``trim`` rows on ``trtol`` and ``itl4`` changed
+nothing, because the trim controller's event-driven instances already hold
+``trtol`` at 1 (section 5).
 
 The trim bench's idle stretch, 4 to 7.75 ns after each clock edge, holds 22
 of the 182 accepted time points of a cycle (sample 10001 at ``ss``), so a
@@ -115,6 +125,9 @@ what the 8 mV limit needs.
 ---------------------------
 
 The levers that were taken must leave every figure within its resolution.
+For device bypass that was 2 ps on a delay, 0.005 pJ on the read energy,
+one last bracket on a toggle split, and the same count of errors. A trim
+code could change only between the two codes of magnitude zero.
 The pattern bench gave the same figures with and without KLU at ``tt``:
 read access 2.9602 ns at 1.5 V, wordline-to-SAE delay 1.2266 ns at 1.5 V
 and 0.7082 ns at 1.95 V, and no bit error at 1.4, 1.5 and 1.95 V. The
@@ -153,14 +166,20 @@ read of 1 and reported the worse; the two toggle splits differed by 0.05 mV
 or less on seven of the eight amplifiers and by 0.72 mV on the eighth, which
 is under one last bracket, so a single bisection loses no resolution.
 
-The levers of the last seven rows of section 2 were compared on the runs
-below, all with ``-j 1``.
+The levers of the last eleven rows of section 2 were compared on the runs
+below, all with ``-j 1`` and nominal devices except for the mismatch
+samples. The first three were made on commit 62f6221 and the others on
+commit bdad3e8.
 
 .. code-block:: text
 
    signoff sim signoff/gamsram.toml bitcell --corner ss --samples 8 --seed 1
    signoff sim signoff/gamsram.toml trim --corner ss --samples 2 --seed 1
    signoff sim signoff/gamsram.toml pattern --corner ss --at vdd=1.5
+   signoff sim signoff/gamsram.toml trim --corner ss --samples 4 --seed 1 --schematic
+   signoff sim signoff/gamsram.toml pattern --corner slow_n_cold --at vdd=1.5 --schematic
+   signoff sim signoff/gamsram.toml checkerboard --corner tt --schematic
+   signoff sim signoff/gamsram.toml trim_mode --corner ss --schematic
 
 With bypass in the butterfly sweeps only, every figure that the bitcell runs
 printed was the same as before in all eight samples, to the last digit
@@ -172,14 +191,34 @@ SNM stayed the same, but the split time of sample 10004 moved from 100.37 to
 step, the read SNM of sample 10002 fell from 305.19 to 302.67 mV and the
 mean minus 3 sigma from 292.77 to 292.50 mV.
 
+On the pattern bench, bypass left the bit errors at zero. At ``ss``, 1.5 V,
+it moved the read access from 3.5787 to 3.5798 ns and the wordline-to-SAE
+delay from 1.39094 to 1.39154 ns. At ``slow_n_cold``, 1.5 V, the read access
+stayed at 2.9304 ns and the wordline-to-SAE delay moved from 1.14922 to
+1.14941 ns. Every move is under 2 ps, so bypass was taken. The other nine
+pattern runs of the CI were not compared.
+
+The checkerboard at ``tt`` gave a read energy of 4.14265 pJ without bypass
+and 4.14680 pJ with it, and no bit error in either, so bypass was taken.
+Note that both runs are over the 4 pJ limit. The 3.63 pJ given above was
+made before the source-switched trim unit was merged into this branch.
+
+The ``trim_mode`` bench at ``ss`` gave a wordline peak of 1.3052 mV without
+bypass and 1.3032 mV with it (printed as 1.31 and 1.30 mV), and no bit or
+sign error in either, so bypass was taken. Amplifiers 0 and 1 sit at code
+zero, where the trim-mode answer is the simulator's rounding (note "Trim
+mode", section 4). Q0 answered 1 in 3 of the 8 accesses with bypass against
+1 without, and Q1 in 4 against 2. These counts are reported only. Neither
+run agrees with the 8 of 8 that the note gives for ``ss``, which was made on
+an earlier commit.
+
 On the trim bench, bypass kept the code of every mismatch sample, as the
-table below shows, and moved the toggle splits by 0.57 mV at most, inside
-one last bracket. In the nominal run with the shift-out, however, the
-searched word changed from 0 to 34952, which is code 8 (sign 1, magnitude 0)
-in place of code 0 on every amplifier. Its toggle split at code zero moved
-from +0.31 to -0.20 mV. Both codes switch no unit, and the shift-out had no
-error in either run, but a figure moved, so bypass was not taken. It is the
-largest lever left on the trim bench.
+table below shows. Samples 10001 and 10002 gave the same figures on both
+commits, to the last digit. In the nominal run with the shift-out, the
+searched word changed from 0 to 34952 on both commits, which is code 8
+(sign 1, magnitude 0) in place of code 0 on every amplifier. Both codes
+switch no unit, the toggle split at code zero moved from +0.31 to -0.19 mV,
+and the shift-out had no error in either run.
 
 ======== ===== ====== ====== ============ ============ ============ ============
 Sample   Amp   Code   Code   Zero,        Zero,        Trimmed,     Trimmed,
@@ -193,11 +232,27 @@ Sample   Amp   Code   Code   Zero,        Zero,        Trimmed,     Trimmed,
 10002    1     0      0      +1.495 mV    +1.015 mV    +0.918 mV    +1.133 mV
 10002    2     0      0      -0.373 mV    +0.199 mV    -0.312 mV    -0.200 mV
 10002    3     8      8      -2.613 mV    -2.518 mV    -2.300 mV    -2.280 mV
+10003    0     0      0      +1.153 mV    +1.816 mV    +1.465 mV    +1.658 mV
+10003    1     0      0      +3.178 mV    +2.781 mV    +3.116 mV    +2.726 mV
+10003    2     2      2      +10.286 mV   +10.320 mV   +0.985 mV    +1.435 mV
+10003    3     8      8      -0.153 mV    -0.391 mV    -0.340 mV    +0.014 mV
+10004    0     1      1      +5.759 mV    +5.753 mV    +0.986 mV    +1.512 mV
+10004    1     8      8      -3.207 mV    -3.579 mV    -3.790 mV    -3.345 mV
+10004    2     9      9      -5.637 mV    -5.617 mV    -1.452 mV    -1.368 mV
+10004    3     1      1      +7.303 mV    +7.683 mV    +2.676 mV    +2.444 mV
 ======== ===== ====== ====== ============ ============ ============ ============
 
-On the pattern bench at ``ss``, 1.5 V, bypass left the bit errors at zero
-but moved the read access from 3.5787 to 3.5798 ns and the wordline-to-SAE
-delay from 1.39094 to 1.39154 ns, so it was not taken either.
+The trimmed offsets moved by 0.53 mV at most, inside the last bracket of
+0.75 mV. The toggle split at code zero of amplifier 0 of sample 10003,
+however, moved by 0.66 mV, more than its last bracket of 0.63 mV, so bypass
+was not taken on this bench. A transistor is bypassed while each terminal
+voltage stays within ``reltol`` times its level of the last evaluation,
+about 1.5 mV at 1.5 V, which is coarser than the split that the bench
+resolves. The measured last brackets show the effect. Without bypass they
+were 0.62 to 0.63 mV wide at code zero and 0.69 to 0.94 mV at the searched
+code, close to the asked widths. With bypass they were 0.41 to 1.05 mV and
+0.52 to 1.12 mV, so the split at SAE strayed from the asked one by a few
+tenths of a millivolt.
 
 4. Time of the runs
 -------------------
@@ -209,37 +264,40 @@ as in section 2, and the count of runs that ``.ci/run`` makes.
 Run                               Count  CPU each    Peak     CPU in all
 ================================= ====== =========== ======== ============
 Bitcell, one sample               1,000  2.6 s       0.21 GB  44 min
-Pattern, 66 cycles                11     280-370 s   2.16 GB  60 min
-Checkerboard, 144 cycles          1      675 s       2.12 GB  11 min
-Trim, one mismatch sample         40     110-129 s   1.14 GB  80 min
-Trim with code shift-out          1      152 s       1.14 GB  3 min
-Trim mode, 19 cycles              5      216-290 s   2.13 GB  20 min
+Pattern, 66 cycles                11     206-300 s   2.16 GB  49 min
+Checkerboard, 144 cycles          1      471 s       2.12 GB  8 min
+Trim, one mismatch sample         40     110-136 s   1.14 GB  82 min
+Trim with code shift-out          1      152-155 s   1.14 GB  3 min
+Trim mode, 19 cycles              5      175-235 s   2.13 GB  16 min
 Standby                           1      37-49 s     2.08 GB  1 min
 Sense bank drc, lvs, pex, sense   1      37 s        0.41 GB  1 min
 ================================= ====== =========== ======== ============
 
-The bitcell, trim and pattern rows were measured again on commit 62f6221,
-and the bitcell row with its sweep bypass, by the three commands of section
-3. The bitcell runs took 24.1 s for eight samples before the bypass and 21.0
-s after it. The two trim samples took 110 and 129 s each (106 and 125 s of
-analysis) and the shift-out run 152 s, and the pattern run at ``ss``, 1.5 V
-took 295 s, inside its earlier range. These runs shared the machine with two
-to four others, fewer than the six to eight of the earlier figures, and the
-trim samples had taken 165 and 187 s of analysis before the merge of the
-source-switched trim unit. How much of that drop is the lighter load and how
-much the new unit was not separated, so the trim row may read low against a
-CI run. The checkerboard, trim mode, standby and sense bank rows were not
-run again and keep their earlier figures.
+The pattern, checkerboard and trim mode rows are with device bypass. The
+bitcell row was measured on commit 62f6221 with its sweep bypass, and took
+24.1 s for eight samples before the bypass and 21.0 s after it. On commit
+bdad3e8 the four trim samples took 112 to 136 s each (109 to 133 s of
+analysis) and the shift-out run 155 s (152 s of analysis). With bypass, the pattern runs at
+``ss`` and ``slow_n_cold``, 1.5 V, took 236 and 206 s, the checkerboard at
+``tt`` 471 s and the trim mode run at ``ss`` 184 s. The other nine pattern
+runs and four trim mode runs were not timed with bypass, so their rows take
+a fifth off the earlier 280 to 370 s and 216 to 290 s, which is about the cut
+measured at ``ss`` and ``slow_n_cold``. These runs shared the machine with
+one to four others, fewer than the six to eight of the earlier figures, so
+the rows may read low against a CI run. The standby and sense bank rows were
+not run again and keep their earlier figures.
 
-The sum is about 220 CPU-minutes against the budget of 180. A whole
-``.ci/run`` of commit 57dd6fe in a clean clone, on the 8-core machine with
-other simulations going, printed 245 CPU-minutes and 38 minutes of wall
-time, and one of commit ced81eb printed 227 CPU-minutes. On two cores
-(``signoff run -j 2``) the wall time would be about half of the sum, 110
-minutes, close to the 120 minutes in which a CI run lands. Device bypass in
-the trim and pattern transients would save about 22 and 12 CPU-minutes
-(section 3) if its moved figures were accepted, and the budget is listed in
-``signoff/pending`` until it is met.
+The sum is about 204 CPU-minutes against the budget of 180. Bypass took
+about 18 CPU-minutes off the pattern, checkerboard and trim mode rows, and
+the trim row came out 2 minutes higher than before. A whole ``.ci/run`` of commit 57dd6fe in a clean clone, on the
+8-core machine with other simulations going, printed 245 CPU-minutes and 38
+minutes of wall time, and one of commit ced81eb printed 227 CPU-minutes. No
+whole ``.ci/run`` has been made with bypass. On two cores (``signoff run -j
+2``) the wall time would be about half of the sum, 102 minutes, inside the
+120 minutes in which a CI run lands. Bypass in the trim bench would save
+about 12 CPU-minutes more (15 % of the 40 mismatch samples, section 2), if
+the moved toggle split of section 3 were accepted, and the budget is listed
+in ``signoff/pending`` until it is met.
 
 5. Time-step tolerance of the trim bench
 ----------------------------------------
