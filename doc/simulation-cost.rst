@@ -277,27 +277,28 @@ The pattern, checkerboard and trim mode rows are with device bypass. The
 bitcell row was measured on commit 62f6221 with its sweep bypass, and took
 24.1 s for eight samples before the bypass and 21.0 s after it. On commit
 bdad3e8 the four trim samples took 112 to 136 s each (109 to 133 s of
-analysis) and the shift-out run 155 s (152 s of analysis). With bypass, the pattern runs at
-``ss`` and ``slow_n_cold``, 1.5 V, took 236 and 206 s, the checkerboard at
-``tt`` 471 s and the trim mode run at ``ss`` 184 s. The other nine pattern
-runs and four trim mode runs were not timed with bypass, so their rows take
-a fifth off the earlier 280 to 370 s and 216 to 290 s, which is about the cut
-measured at ``ss`` and ``slow_n_cold``. These runs shared the machine with
-one to four others, fewer than the six to eight of the earlier figures, so
-the rows may read low against a CI run. The standby and sense bank rows were
-not run again and keep their earlier figures.
+analysis) and the shift-out run 155 s (152 s of analysis). With bypass, the
+pattern runs at ``ss`` and ``slow_n_cold``, 1.5 V, took 236 and 206 s, the
+checkerboard at ``tt`` 471 s and the trim mode run at ``ss`` 184 s. The
+other nine pattern runs and four trim mode runs were not timed with bypass,
+so their rows take a fifth off the earlier 280 to 370 s and 216 to 290 s,
+which is about the cut measured at ``ss`` and ``slow_n_cold``. These runs
+shared the machine with one to four others, fewer than the six to eight of
+the earlier figures, so the rows may read low against a CI run. The standby
+and sense bank rows were not run again and keep their earlier figures.
 
 The sum is about 204 CPU-minutes against the budget of 180. Bypass took
 about 18 CPU-minutes off the pattern, checkerboard and trim mode rows, and
-the trim row came out 2 minutes higher than before. A whole ``.ci/run`` of commit 57dd6fe in a clean clone, on the
-8-core machine with other simulations going, printed 245 CPU-minutes and 38
-minutes of wall time, and one of commit ced81eb printed 227 CPU-minutes. No
-whole ``.ci/run`` has been made with bypass. On two cores (``signoff run -j
-2``) the wall time would be about half of the sum, 102 minutes, inside the
-120 minutes in which a CI run lands. Bypass in the trim bench would save
-about 12 CPU-minutes more (15 % of the 40 mismatch samples, section 2), if
-the moved toggle split of section 3 were accepted, and the budget is listed
-in ``signoff/pending`` until it is met.
+the trim row came out 2 minutes higher than before. A whole ``.ci/run`` of
+commit 57dd6fe in a clean clone, on the 8-core machine with other
+simulations going, printed 245 CPU-minutes and 38 minutes of wall time, and
+one of commit ced81eb printed 227 CPU-minutes. No whole ``.ci/run`` has been
+made with bypass. On two cores (``signoff run -j 2``) the wall time would be
+about half of the sum, 102 minutes, inside the 120 minutes in which a CI run
+lands. Bypass in the trim bench would save about 12 CPU-minutes more (15 %
+of the 40 mismatch samples, section 2), if the moved toggle split of section
+3 were accepted, and the budget is listed in ``signoff/pending`` until it is
+met.
 
 5. Time-step tolerance of the trim bench
 ----------------------------------------
