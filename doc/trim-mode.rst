@@ -115,6 +115,14 @@ fast_n_hot    low, 8 of 8        3.22 to 5.04 ns
 slow_n_cold   low, 8 of 8        3.28 to 9.27 ns, ended when SAE fell
 ============= ================== ==============================================
 
+The table was made with the gate-switched trim unit, before the trim
+devices were changed. A later run at ``ss`` on the schematic with seven
+source-switched units a side (``signoff sim signoff/gamsram.toml trim_mode
+--corner ss --samples 0 --schematic`` on commit bdad3e8) showed Q0 and Q1
+answering 1 in only one and two of the eight accesses. At code zero the
+answer is set by rounding, so these counts are not design figures, and the
+present bank was not run for this table.
+
 Q2 and Q3 changed on the first access of each group (Q2 from 0 to 1, and Q3
 from 1 to 0 after the read of 0xA) and held on the others, with a single
 edge each. The trim controller samples Q on the next rising edge, 12 ns
