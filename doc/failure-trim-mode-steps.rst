@@ -49,3 +49,11 @@ about half as much time again a sample (550 s against 404 s for the same
 two samples and the shift-out run). Every trimmed-offset and
 untrimmed-sigma figure from before this change, the CI's included, was
 made at the default tolerances and is withdrawn.
+
+A later check on the deck of commit 62f6221 found that the ``trtol=1`` line
+changes neither the time points nor the figures there, because the
+event-driven instances of the trim controller already hold the tolerance
+at 1 (note "Simulation cost", section 5). The comparison above was made on
+an earlier version of the bench, and what made its two runs differ was not
+traced again. The withdrawn figures stay withdrawn, and every trim figure
+quoted since comes from a run of the present deck.
