@@ -11,7 +11,7 @@
 * device, switched at its gate, lost its step at ff for that reason.
 * The weights 2 and 4 come from a shorter channel, not from more devices,
 * because every always-on channel is charged on each read: three devices a
-* side hold a quarter of the gate area of seven equal units.
+* side hold under a third of the gate area of seven equal units.
 * Each switch has its own gate driver, because a shared select gate dips as
 * the tail falls.
 
@@ -20,7 +20,7 @@
 XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * weight 1, gate tied high: W/L about 1/150 of the input device, which sets
-* the step at ss, 1.5 V, 0 C to 4.75 mV on the read path
+* the step at ss, 1.5 V, 0 C to 4.3 mV on the read path
 XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6  ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 * source switch, minimum: ten times the device's W/L, so the device sets the
 * current, and the least channel charge to switch
@@ -31,8 +31,9 @@ XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd
 * switch driver: minimum inverter, it carries one minimum gate
 XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weight 2: L for twice the current of weight 1 with its switch in series
-XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.7  ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+* weight 2, L set on the read path: 1.84 times the weight-1 step at ss,
+* 2.26 at ff
+XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.03 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 * source switch, minimum, as in weight 1
 XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 .ends
@@ -41,9 +42,10 @@ XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd
 * switch driver: minimum inverter, it carries one doubled gate
 XP1 G   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weight 4: L for four times the current of weight 1 with its switch in series
-XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-* source switch doubled, so it stays well under the short device's resistance
+* weight 4, L set on the read path: 3.68 times the weight-1 step at ss,
+* 4.57 at ff
+XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.54 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+* source switch doubled to keep seven times the device's W/L
 XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 .ends
 
