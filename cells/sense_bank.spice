@@ -34,7 +34,7 @@ XN1 G   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * weight 2, L set on the read path: 1.84 times the weight-1 step at ss,
 * 2.26 at ff
 XM1 D   VDD MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.03 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
-* source switch, minimum, as in weight 1
+* source switch, minimum, seven times the device's W/L
 XM2 MID G   S   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 .ends
 

@@ -123,3 +123,40 @@ Because the step now rises with supply while the input-pair threshold
 mismatch does not, a code found at 1.5 V corrects more at 1.95 V. The
 datasheet gives the residual over the supply and temperature range for a code
 searched at 1.5 V.
+
+6. Read energy of seven equal units
+-----------------------------------
+
+The source-switched unit of section 5 was first built as seven equal units
+of 0.42/1.6 a side, in branches of 1, 2 and 4. It met the range at every
+corner. On the read path (``trim_step``, code +-7) its step was 4.75 mV a
+unit at ``ss`` and 7.44 mV at ``ff``, and its full scale was 33.25 mV at
+``ss`` and 52.09 mV at ``ff``. Every always-on channel is charged on each
+read, however, and the read energy at ``tt`` on the schematic rose by
+0.41 pJ to 4.07 pJ (sense bank 1.61 pJ), above the 4 pJ limit. The drawn
+bank adds about 0.6 pJ more.
+
+The fix gives each weight one device, with a shorter channel for weights 2
+and 4 (0.42/1.6, 0.42/1.03 and 0.42/0.54), which holds under a third of the
+gate area of the seven units. The read energy, the sense-bank delay and their
+commands are given in the table below, with the gate-switched unit and the
+seven units for reference.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml energy --corner tt --samples 0 -j 1 --schematic
+   signoff sim signoff/sense_bank.toml sense --corner ss --samples 0 -j 1 --schematic
+
+=========================  ===========  ===========  =================
+Trim devices               Read (pJ)    Sense (pJ)   Delay at ss (ns)
+=========================  ===========  ===========  =================
+Gate-switched unit         3.64         1.20
+Seven units, 0.42/1.6      4.07         1.61         0.89 to 0.90
+One device a weight        3.68         1.28         0.83 to 0.85
+=========================  ===========  ===========  =================
+
+The price is the ratio of the weights. The step of a shorter device grows
+faster towards ``ff`` than that of the 1.6 um weight 1, so the ratios of
+weights 2 and 4 are 1.84 and 3.68 at ``ss`` and 2.26 and 4.57 at ``ff``, in
+place of binary weights at every corner. The code stays monotonic, and the
+figures are in the offset trim document, section 3.1.

@@ -8,32 +8,42 @@ Offset trim of the sense amplifier
 1. Circuit
 ----------
 
-Each amplifier of ``sense_bank`` carries seven trim units beside each input
-transistor, in branches of 1, 2 and 4 units. Every unit is a transistor pair
-in series from the input transistor's drain (XP or XN) to the tail. The upper
-transistor is the unit itself. Its gate is tied to VDD, so it is never
-switched. The lower transistor is the source switch, and its gate is driven
-by its own minimum inverter from the NAND2 select of its bit. The sign bit
-picks the side as before: SIGN = 1 switches the selected units in on the XN
-side, which moves the toggle split towards positive splits.
+Each amplifier of ``sense_bank`` carries three trim devices beside each input
+transistor, one for each magnitude bit, with weights 1, 2 and 4. Every trim
+device is a transistor pair in series from the input transistor's drain (XP
+or XN) to the tail. The upper transistor sets the current. Its gate is tied
+to VDD, so it is never switched. The lower transistor is the source switch,
+and its gate is driven by its own minimum inverter from the NAND2 select of
+its bit. The sign bit picks the side: SIGN = 1 switches the selected devices
+in on the XN side, which moves the toggle split towards positive splits.
 
-The device sizes are listed in the table below.
+The weights come from the channel length of one device each, not from
+parallel units. Every always-on channel is charged on each read, and seven
+equal units a side raised the read energy above its limit (note "Trim step
+too large and not binary", section 6).
 
-=========  ==============  ==========  =============================================
-Device     Type            W/L (um)    Reason
-=========  ==============  ==========  =============================================
-XM1        nfet_01v8       0.42/1.6    unit, W/L about 1/150 of the input device
-XM2        nfet_01v8       0.42/0.15   source switch, ten times the unit's W/L
-XP1, XN1   pfet, nfet      0.84, 0.42  switch driver, one minimum gate of load
-=========  ==============  ==========  =============================================
+The device sizes are listed in the table below. The ratios are those of the
+step of each weight to the step of weight 1 on the read path (section 3.1).
 
-The unit length sets the step at ``ss``, 1.5 V, 0 C to 4.4 mV. The first
-length of 0.9 um gave 8.7 mV there, about twice the budget (section 3.2).
+==================  ======  ==========  ==========================================
+Subcircuit          Device  W/L (um)    Reason
+==================  ======  ==========  ==========================================
+sense_bank_trim1    XM1     0.42/1.6    weight 1, 4.3 mV at ``ss``
+sense_bank_trim2    XM1     0.42/1.03   weight 2, 1.84 (``ss``) to 2.26 (``ff``)
+sense_bank_trim4    XM1     0.42/0.54   weight 4, 3.68 (``ss``) to 4.57 (``ff``)
+sense_bank_trim1    XM2     0.42/0.15   source switch, ten times the W/L of XM1
+sense_bank_trim2    XM2     0.42/0.15   source switch, seven times the W/L of XM1
+sense_bank_trim4    XM2     0.84/0.15   source switch, seven times the W/L of XM1
+every weight        XP1     0.84/0.15   switch driver, one switch gate of load
+every weight        XN1     0.42/0.15   switch driver
+==================  ======  ==========  ==========================================
 
-The number of devices on the TRIM path is unchanged (one inverter a unit,
-one NAND2 a bit and side), so the standby leakage of the select logic is the
-same as before. The unit adds no static path, because the drain, the source
-and the gate of every unit sit at VDD while SAE is low.
+The first weight-1 length of 0.9 um gave 8.7 mV at ``ss``, about twice the
+budget (section 3.2).
+
+Every trim device has its own inverter, and every bit and side has one NAND2.
+The trim devices add no static path, because the drain, the source and the
+gate of each sit at VDD while SAE is low.
 
 2. Why the switch sits at the source
 ------------------------------------
@@ -44,10 +54,10 @@ tail fell, which works against the current. The step was the difference of
 the two, so it fell steeply with the unit length, and at ``ff`` it was only
 1.8 mV a unit against 4.7 mV at ``ss`` (``trim_step``, code +7).
 
-With the gate tied high, a deselected unit still loads its drain node with
+With the gate tied high, a deselected device still loads its drain node with
 its gate capacitance and its floating source node, and the code only decides
 whether the source follows the tail. The switched charge is therefore
-smaller. It is not zero, because a unit's channel is empty while SAE is low
+smaller. It is not zero, because a device's channel is empty while SAE is low
 (drain, source and gate all at VDD) and forms either as the tail falls
 (switch on) or only once the drain has fallen by a threshold (switch off).
 Section 3 gives the figures.
@@ -63,68 +73,91 @@ as SAE passes a tenth of VDD in the ``trim_step`` bench and half of VDD in the
 after a read of 1. It is positive when SA must lie above SAB for a read of 1.
 A positive code has the sign bit set and moves the toggle split up.
 
+Sections 3.1 and 3.2 were simulated with the present trim devices. Sections
+3.3, 3.4 and 3.7 were simulated with earlier devices (seven equal units a
+side, or the gate-switched unit) and have not been repeated.
+
 3.1 Step and range by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below gives the toggle split of the ``trim_step`` bench with
 nominal devices and all four amplifiers at the same code. Each entry is one
 run of the command below, with K the code and C the corner. At ``ff`` the run
-adds ``--at tstep=0.6n`` (section 3.5). The bisection resolves 0.3 mV, and
-0.76 mV at ``ff`` with codes of 7.
+adds ``--at tstep=0.6n`` (section 3.5). With ten bisection steps the bracket
+is at most 0.16 mV at ``ss``, ``tt`` and ``slow_n_cold``. It is 0.33 mV at
+``fast_n_hot`` and up to 0.65 mV at ``ff``, both with codes of 7.
 
 .. code-block:: text
 
    signoff sim signoff/gamsram.toml trim_step --corner C --samples 0 --seed 1 -j 1
-       --at code0=K --at code1=K --at code2=K --at code3=K
+       --schematic --at steps=10 --at code0=K --at code1=K --at code2=K --at code3=K
 
-===============  ======  ======  ======  =======  =======  =======
-Corner           Code 0  +1      +2      +4       +7       -7
-===============  ======  ======  ======  =======  =======  =======
-``ss``           -0.15   4.26    8.95    18.26    33.10    -33.47
-``slow_n_cold``  -0.15                            33.43    -33.43
-``fast_n_hot``   0.00                             46.28    -46.30
-``tt``           0.00                             42.95    -42.95
-``ff``           0.00                             52.09    -52.10
-===============  ======  ======  ======  =======  =======  =======
+===============  ======  ======  ======  ======  ======  ======  =======
+Corner           Code 0  +1      +2      +3      +4      +7      -7
+===============  ======  ======  ======  ======  ======  ======  =======
+``ss``           0.04    4.37    8.00    12.54   15.97   29.06   -29.02
+``tt``           -0.04   5.33    11.26   16.89   23.03   40.28   -40.36
+``ff``           -0.11   6.21    14.18   20.84   28.73   50.21   -50.55
+``fast_n_hot``   -0.04                                   39.40   -39.41
+``slow_n_cold``  -0.04                                   29.18   -29.22
+===============  ======  ======  ======  ======  ======  ======  =======
 
-All figures are in mV. At ``ss`` codes +1, +2, +4 and +7 move the toggle
-split by 4.41, 9.10, 18.41 and 33.25 mV, which is 4.41, 4.55, 4.60 and 4.75 mV
-a unit, so the weights are binary within 8 %.
+All figures are in mV. At ``ss``, ``tt`` and ``ff`` every code moves the
+toggle split further than the code below it. Codes +5 and +6 were not run.
 
-The next table gives the step a unit, taken as the toggle split at +7 less
-that at -7 over 14 units, and the correction at full scale of each sign from
-code 0. The range is held against four times the untrimmed sigma. The sigma
-is 5.28 mV at ``ss`` (``trim`` bench, section 3.3) and 6.07 mV at ``ff``
-(``trim_step`` bench at code 0, 4 samples, seed 1, 16 amplifiers, command
-below). The other three corners were not sampled, and are held against the
-larger of the two.
+The next table gives the step of each weight, as the toggle split at codes
++1, +2 and +4 less that at code 0, and its ratio to the step of weight 1.
+
+===============  ==========  ==========  =====  ==========  =====
+Corner           Weight 1    Weight 2    Ratio  Weight 4    Ratio
+===============  ==========  ==========  =====  ==========  =====
+``ss``           4.33 mV     7.96 mV     1.84   15.93 mV    3.68
+``tt``           5.36 mV     11.30 mV    2.11   23.06 mV    4.30
+``ff``           6.31 mV     14.29 mV    2.26   28.84 mV    4.57
+===============  ==========  ==========  =====  ==========  =====
+
+Each ratio lies within 10 % of 2 or 4 at ``ss`` and within 15 % at ``tt`` and
+``ff``. The ratios grow from ``ss`` to ``ff`` by 23 to 31 % at every length
+tried (section 3.2), against the 1.6 um channel of weight 1. A length that puts
+the ratios on 2 and 4 at ``ss`` therefore puts them near 2.5 and 5 at ``ff``,
+and the lengths above split the error between the two corners. The widest
+gap between neighbouring codes is 4.55 mV at ``ss`` (codes +2 to +3) and
+7.97 mV at ``ff`` (codes +1 to +2), and the narrowest is 3.43 mV at ``ss``
+(codes +3 to +4).
+
+The next table gives the correction at full scale of each sign from code 0,
+held against four times the untrimmed sigma. The sigma is 5.28 mV at ``ss``
+(``trim`` bench, section 3.3) and 6.07 mV at ``ff`` (``trim_step`` bench at
+code 0, 4 samples, seed 1, 16 amplifiers, command below). The other three
+corners were not sampled, and are held against the larger of the two. Both
+sigmas were found with the seven equal units of the earlier revision.
 
 .. code-block:: text
 
    signoff sim signoff/gamsram.toml trim_step --corner ff --samples 4 --seed 1 -j 1
        --at tstep=0.6n
 
-===============  ===========  ==============  ==============  ==============  ====
-Corner           Step (mV)    At +7 (mV)      At -7 (mV)      4 sigma (mV)    Met
-===============  ===========  ==============  ==============  ==============  ====
-``ss``           4.75         33.25           -33.32          21.1            yes
-``slow_n_cold``  4.78         33.58           -33.28          24.3            yes
-``fast_n_hot``   6.61         46.28           -46.30          24.3            yes
-``tt``           6.14         42.95           -42.95          24.3            yes
-``ff``           7.44         52.09           -52.10          24.3            yes
-===============  ===========  ==============  ==============  ==============  ====
+===============  ==============  ==============  ==============  ====
+Corner           At +7 (mV)      At -7 (mV)      4 sigma (mV)    Met
+===============  ==============  ==============  ==============  ====
+``ss``           29.02           -29.06          21.1            yes
+``slow_n_cold``  29.22           -29.19          24.3            yes
+``fast_n_hot``   39.44           -39.37          24.3            yes
+``tt``           40.32           -40.32          24.3            yes
+``ff``           50.31           -50.44          24.3            yes
+===============  ==============  ==============  ==============  ====
 
-The step rises with supply and temperature, as the unit current does against
-the transconductance of the input pair. It is 4.4 to 4.8 mV where the code is
-searched (``ss``, 1.5 V) and at most 7.4 mV at ``ff``, 1.95 V, 70 C.
+The least margin is 4.9 mV at ``slow_n_cold``, where the range is held
+against the ``ff`` sigma.
 
-3.2 Unit length
-~~~~~~~~~~~~~~~
+3.2 Trim device lengths
+~~~~~~~~~~~~~~~~~~~~~~~
 
-The unit length was chosen at ``ss`` with the same bench and command. The
-table gives the toggle split in mV. The code 0 figure of 0.9 um and 1.5 um is
-taken from 1.6 um, since the deselected units barely load the drain nodes
-(1.6 um and 1.8 um both gave -0.15 mV).
+The weight-1 length was chosen at ``ss`` with the same bench and the
+default eight bisection steps, which resolve 0.3 mV. The runs used seven
+equal units a side. The table gives the toggle split in mV. The code 0
+figure of 0.9 um and 1.5 um is taken from 1.6 um, since the deselected
+units barely load the drain nodes (1.6 um and 1.8 um both gave -0.15 mV).
 
 =========  ======  ======  ======  ==========================
 XM1 (um)   Code 0  +1      +7      Step at +1 (mV)
@@ -134,6 +167,26 @@ XM1 (um)   Code 0  +1      +7      Step at +1 (mV)
 0.42/1.6   -0.15   4.26    33.10   4.4 (4.8 a unit at +7)
 0.42/1.8   -0.15   3.31            3.5
 =========  ======  ======  ======  ==========================
+
+The lengths of weights 2 and 4 were then set at ``ss`` and ``ff`` with eight
+bisection steps, so each ratio below is good to about 5 %. The step of
+weight 1 is taken from code +1, at 0.7 and 0.3 um for ``ss`` and at 0.85 and
+0.41 um for ``ff``. The table gives the ratio of each step to the step of
+weight 1.
+
+=========  =====  =====  =========  =====  =====
+Weight 2   ss     ff     Weight 4   ss     ff
+=========  =====  =====  =========  =====  =====
+0.42/0.7   2.43          0.42/0.3   5.27
+0.42/0.85  2.13   2.78   0.42/0.41  4.32   5.67
+0.42/1.0   1.84   2.35   0.42/0.5   3.78   4.87
+0.42/1.02  1.84   2.31   0.42/0.53  3.63   4.65
+=========  =====  =====  =========  =====  =====
+
+At ``ss`` the ratio falls by about 2.0 per um for weight 2 and 6.0 per um for
+weight 4, and at ``ff`` by about 2.9 and 9.0. The final lengths of 1.03 and
+0.54 um are one step further, measured with ten bisection steps in section
+3.1.
 
 3.3 Trimmed offset at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -245,7 +298,9 @@ Both trim benches set ``trtol=1``. With the default truncation tolerance a
 time step could span the SAE edge and the latch decision, and reads came out
 wrong. With ``trtol=1`` the toggle split at ``ss``, code +1, was 8.533 mV
 against 8.529 mV with a 20 ps largest step (0.42/0.9 unit), at about twice
-the time points of the default. A ``trim_step`` run took 100 to 160 s.
+the time points of the default. A ``trim_step`` run took 100 to 160 s with
+the default eight bisection steps, and 104 to 154 s of CPU with ten
+(``--at steps=10``, section 3.1).
 
 The split step of both benches starts at ``tstep`` after the clock, 1.2 ns
 by default. At ``ff`` SAE passes a tenth of VDD 1.17 ns after the clock, and
@@ -261,17 +316,21 @@ every run at 1.95 V uses 0.6 ns.
 
 The datasheet gives the trim conditions in the table below. The residual is
 the simulated range of section 3.4, which covers 3 samples at ``tt`` only.
+The trimmed offset and the residual were found with earlier trim devices
+and must be repeated with the present ones before the datasheet is
+released.
 
-==========================================  =====================================
+==========================================  ==========================================
 Condition                                   Value
-==========================================  =====================================
+==========================================  ==========================================
 Supply during the search                    1.5 V
 Temperature during the search               27 C
 Trimmed offset at 1.5 V, 0 C (``ss``)       -4.2 to +3.3 mV (4 samples)
 Residual over 1.5 to 1.95 V, 0 to 70 C      -5.1 to +3.4 mV (``tt``, 3 samples)
-Step a unit at 1.5 V                        4.4 to 4.8 mV (``ss``), 5.9 mV (``tt``)
-Step a unit at 1.95 V                       6.25 mV (``tt``), 7.4 mV (``ff``, 70 C)
-==========================================  =====================================
+Step of weight 1                            4.3 mV (``ss``), 6.3 mV (``ff``)
+Widest gap between neighbouring codes       4.55 mV (``ss``), 7.97 mV (``ff``)
+Correction at full scale                    29.0 mV (``ss``) to 50.4 mV (``ff``)
+==========================================  ==========================================
 
 A search at another temperature was not simulated. In section 3.4 the
 residual moves by at most 2.25 mV between 0 and 70 C at a fixed supply, and
@@ -317,8 +376,8 @@ command and not committed, resolved every read within 7.6 ns and gave the
 same figures.
 
 On the bank alone the trim corrects much less than on the read path at the
-same corner (3.13 mV against 33.10 mV at ``ss``, section 3.1). The two
-benches disagreed for the earlier units as well, the other way round
+same corner (3.13 mV against 33.10 mV at ``ss`` with seven equal units).
+The two benches disagreed for the earlier units as well, the other way round
 ("Trim step too large and not binary", section 3), and the cause has not
 been traced for this unit. The row therefore checks only the direction, and
 section 3.1 gives the range.
