@@ -15,7 +15,6 @@ VEQ     eq_in   0       PULSE(0 {vdd} 1n 100p 100p 3.9n 6n)
 VSE     se_in   0       PULSE(0 {vdd} 2.8n 100p 100p 2.1n 6n)
 XBEQ    eq_in   0 0 vdd vdd eqb sky130_fd_sc_hd__buf_2
 XBSE    se_in   0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
-CSAE    sae     0       8f
 
 * ============================================================================
 * Inputs through the bitline impedance
