@@ -61,9 +61,6 @@ XTIMING clk cen vdd tm a0 a1 a2 a3 a4 a5 0 0 0 0
 * WLEN load, the decoder's 16 NAND3 inputs and their wire
 CWLEN   wlen    0       20f
 
-* SAE wire to the four amplifiers
-CSAE    sae     0       8f
-
 * ============================================================================
 * Column groups
 * ============================================================================
