@@ -268,16 +268,25 @@ was run and what stands open.
      - ``trim_direction`` on the extraction: +0.25 to +3.25 mV at four
        corners. ``trim`` on the extraction at ``ss``, 4 samples, seed 1,
        at the default tolerances (D9): trimmed offsets -5.40 to -1.17 mV,
-       every one negative. Not rerun at ``trtol=1``. Open until the macro
-       runs on the extraction (note "Systematic offset of the drawn sense
-       bank").
+       every one negative (note "Systematic offset of the drawn sense
+       bank"). After the bank was redrawn with the weighted trim devices
+       (section 6), ``trim`` on that extraction at ``ss`` (``signoff sim
+       signoff/gamsram.toml trim --corner ss --samples 4 --seed 1 -j 2``
+       with the ``sense_bank`` layout key) gave trimmed offsets of -5.51 to
+       +2.35 mV, and ``trim_direction`` at ``ss`` on the extraction a
+       code-zero toggle split of -5.21 to -4.09 mV on the bank alone.
+       The macro's rows now run on the extraction.
    * - D7
      - The trim step falls with supply and temperature. With the first unit,
        a forced 15 mV split searched at ``ff``, 1.95 V, 70 C ended at full
        scale with 6.7 mV corrected.
-     - A unit with its gate tied high and a switch at its source, on branch
-       ``trim-unit``, not merged.
-     - Open. Section 5 gives the independent review of the new unit.
+     - Trim devices with the gate tied high and a switch at the source,
+       first seven equal units a side (section 5), then one device a weight
+       with the weight set by channel length (section 6).
+     - ``trim_step`` on the schematic at every corner: full scale 29.0 mV
+       at ``ss`` and ``slow_n_cold`` to 50.2 mV at ``ff``, against four
+       untrimmed sigma of 21.1 to 24.3 mV ("Offset trim of the sense
+       amplifier", section 3).
    * - D8
      - The ``trim_direction`` bench judges Q 1.3 ns after SAE at ``ss``,
        before a latch with a small input has resolved, so its ``ss`` figure
@@ -304,7 +313,19 @@ was run and what stands open.
      - Rows ``offset_trimmed`` and ``offset_untrimmed`` in CI. The
        trimmed-offset, step and untrimmed-sigma figures of R1, R2, R7, C2
        and C4 were made at the default tolerances and are withdrawn (note
-       "Amplifier decisions lost to the time step", section 4).
+       "Amplifier decisions lost to the time step", section 4). A later
+       check found that the ``trtol`` line changes nothing on the present
+       deck (same note).
+   * - D10
+     - On the extraction of the drawn bank the read energy at ``tt`` was
+       4.26 pJ with the gate-switched unit and 4.60 pJ with seven
+       source-switched units a side, against 4 pJ, so the macro could not
+       run on the extraction.
+     - Weighted trim devices (section 6), the TAIL diffusion no longer
+       written twice by the extraction, a bank of half the width, and WLEN
+       gated into the high predecode lines instead of the 16 row gates.
+     - Row ``read_energy`` on the extraction in CI (note "Read energy over
+       budget on the extracted sense bank").
 
 5. Review of the source-switched trim unit
 ------------------------------------------
@@ -345,8 +366,9 @@ and what has been run since on that branch, where the unit is now 0.42/1.6.
        pJ, against 0.37 pJ left under the 4 pJ read energy.
      - blocking until measured
      - With the 0.42/0.9 unit, ``checkerboard`` at ``tt`` on the schematic
-       gave 3.88 pJ (3.63 pJ with the first unit). Not measured with the
-       0.42/1.6 unit, whose gate area is larger.
+       gave 3.88 pJ (3.63 pJ with the first unit). With the 0.42/1.6 unit
+       the ``energy`` bench at ``tt`` gave 4.07 pJ on the schematic and
+       4.60 pJ on its extraction, so the finding held and led to section 6.
    * - T4
      - The units load XP and XN at every code, and a charge term remains.
      - should fix
@@ -368,5 +390,77 @@ and what has been run since on that branch, where the unit is now 0.42/1.6.
      - note
      - Sign and weights agree with the runs above. The others are open.
 
-The unit is therefore neither drawn nor merged. ``signoff/pending`` lists
-the trim step over the corners until it is.
+The seven-unit design was drawn (a bank of 6081 um2) but never reached the
+macro, because its read energy failed (T3).
+Section 6 gives the design that replaced it.
+
+6. Review of the weighted trim devices
+--------------------------------------
+
+Each side of an amplifier now has one always-on device a weight, with the
+weight set by channel length (0.42/1.6, 0.42/1.03 and 0.42/0.54, the last
+with a 0.84 um switch), so that the bank carries about a quarter of the
+always-on gate area of seven equal units. A reader who had no part in the
+design reviewed it against the specification while the drawing was being
+made, from the netlist at the first-guess lengths (0.7 and 0.3 um), three
+``trim_step`` runs at ``ss``, one at ``ff``, a DC check over 45 conditions
+and a model of the search. The verdict was "blocking findings", all of them
+in the sizing. The table lists each finding and what has been run since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 50
+
+   * - #
+     - Finding
+     - Severity
+     - Status
+   * - W1
+     - At 0.7 and 0.3 um the weights on the read path at ``ss`` were
+       1 : 2.3 : 5.0, so code steps reached 7.85 mV and the residual after
+       the search could reach about 8.6 mV.
+     - blocking
+     - Lengths set on the read path to 1.03 and 0.54 um. ``trim_step`` at
+       ``ss`` with nominal devices: codes 1 to 4 at 4.37, 8.00, 12.54 and
+       15.97 mV, so every step lies between 3.43 and 4.55 mV, and code 7 at
+       29.06 mV. Trimmed offsets on the extraction at ``ss``, 4 samples:
+       -5.51 to +2.35 mV. The 40-sample row runs in CI.
+   * - W2
+     - The step grows more across corners than with equal units, and the
+       ``trim_step`` window did not reach full scale at ``ff``.
+     - should fix
+     - At the set lengths the weight ratios are 1.84 and 3.68 at ``ss`` and
+       2.26 and 4.57 at ``ff``, full scale 50.2 mV at ``ff``, and the
+       widest step at ``ff`` 7.97 mV. The drift of a searched code at
+       large codes over supply and temperature has not been run.
+   * - W3
+     - The XTAIL fingers at the ends of the pair give XIN1's outer fingers a
+       shorter tail path than XIN2's, which a C-only extraction cannot see.
+     - should fix
+     - A comparison of the code-zero toggle split on a C and an RC
+       extraction is in "Offset trim of the sense amplifier" where it has
+       been run. On the C extraction the bank alone shows -5.21 to
+       -4.09 mV at ``ss``.
+   * - W4
+     - A device deselected at the edge of a judged access starts with its
+       source node at another level than a device off for many cycles.
+     - should fix
+     - As for W3.
+   * - W5
+     - Read energy on the extraction was not measured.
+     - should fix
+     - ``checkerboard`` at ``tt`` on the extraction at the first-guess
+       lengths gave 4.007 pJ against 4 pJ, which led to the gating of WLEN
+       into the predecoder (note "Read energy over budget on the extracted
+       sense bank"). The row runs on the extraction in CI.
+   * - W6
+     - The trim and review documents still described seven units.
+     - should fix
+     - Updated.
+   * - W7
+     - Weight-4 mismatch moves its current by 1.4 to 4.2 % a sigma, and the
+       minimum switch of weight 2 as much as its device. The code is
+       monotonic at all 45 DC conditions. The weights are placed alike on
+       both sides of the axis.
+     - note
+     - No change.
