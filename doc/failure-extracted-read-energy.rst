@@ -12,36 +12,60 @@ With the macro's benches pointed at the extraction of the drawn sense bank,
 ``checkerboard`` at ``tt`` gave a read energy of 4.55 pJ with the first
 drawing, 4.25 pJ after the latch row was redrawn, and 4.31 pJ with the
 crossover shields, against the limit of 4 pJ. The same bench on the
-schematic gives 3.68 pJ (CI of commit ced81eb). Each figure came from
+schematic gave 3.68 pJ (CI of commit ced81eb). Each figure came from
 ``signoff sim signoff/gamsram.toml checkerboard --corner tt --samples 0``
 with a ``sense_bank`` layout key in a scratch copy of the configuration.
+The source-switched trim unit then made it worse (table below).
 
 2. Cause
 --------
 
-Not found yet. The bank's extracted wiring is 705 fF in all, of which SAE
-carries about 35 fF across the bank, and the difference of 0.6 pJ a read
-is more than its switched wiring alone accounts for at 1.8 V. The
-``energy`` bench, which splits the energy by block, has not been run on the
-extraction.
+The ``energy`` bench splits the read energy by supply. The table gives it at
+``tt`` for each step of the design, all from ``signoff sim
+signoff/gamsram.toml energy --corner tt --samples 0 -j 1``, in pJ a read.
 
-The junction areas were compared with ``scripts/net_loads.py``. TAIL of
-each amplifier carries 16.4 um2 of n-diffusion in the extraction of the
-source-switched unit (18.1 um2 with the old unit) against 9.8 um2 in the
-schematic, because Magic writes the whole net's diffusion a second time on
-one of the shorted TAIL dummies of the input pair. The copy is worth 9 to
-14 fF a TAIL, on a node that swings on every read (Sense bank layout,
-section 5). Its share of the 0.6 pJ has not been simulated.
+========================================== ========= ====== ========= ===== ======= =====
+Design                                      Netlist   Timing Precharge Sense Decoder Total
+========================================== ========= ====== ========= ===== ======= =====
+Gate-switched unit, commit f4bf360          schematic 1.13   1.13      1.20  0.18    3.64
+Gate-switched unit, commit f4bf360          extracted 1.32   1.12      1.64  0.17    4.26
+Seven 0.42/1.6 units a side, commit a40027f extracted 1.31   1.14      1.99  0.17    4.60
+Three weighted devices, commit 877c4d3      schematic 1.10   1.12      1.25  0.18    3.66
+Three weighted devices, commit 7431faa      extracted 1.26   1.13      1.41  0.19    3.98
+========================================== ========= ====== ========= ===== ======= =====
+
+Three causes add up:
+
+- The extracted wiring of the nodes that swing on every read. In the first
+  drawing each amplifier's TAIL carried 13.5 fF of wire, XP and XN 7.5 and
+  7.1 fF, OUTP and OUTN 6.8 fF each, and SAE and EQB 34.7 and 23.2 fF across
+  the bank. The timing supply drives SAE and EQB, so it gained 0.19 pJ.
+- TAIL's diffusion was written twice. Magic gave the whole TAIL diffusion a
+  second time to one of the shorted TAIL dummies at the ends of the input
+  pair, 9 to 14 fF a TAIL (Sense bank layout, section 5).
+- The source-switched trim unit. Its always-on channel is charged on every
+  read, and seven 0.42/1.6 units a side added 0.41 pJ on the schematic.
+
+A wordline that ends when SAE rises was tried and saved nothing (4.264 pJ
+with it and without it, gate-switched unit, extracted). At ``tt`` the
+bitlines reach 0 V about 0.8 ns after the wordline rises, before SAE, because
+the SAE delay is set for the weakest cell at ``slow_n_cold``, 1.5 V. So
+the precharge energy is that of full-swing bitlines at every corner but the
+slowest, as the budget of the architecture assumes.
 
 3. Fix
 ------
 
-Open. ``gamsram.toml`` gets no layout key for ``sense_bank`` until the
-extracted read energy meets 4 pJ, and ``signoff/pending`` says so. The next
-step is the ``energy`` bench on the extraction, then the device areas.
+- One trim device a weight, with the weight set by channel length, in
+  place of seven equal units a side (note "Trim step over the corners",
+  section 6). The bank carries about a quarter of the always-on gate area.
+- The two XTAIL fingers stand at the ends of the input pair in place of the
+  shorted dummies (commit 2ae3955), so no shorted device carries TAIL. TAIL
+  of amplifier 0 carries 5.70 um2 of n-diffusion in the extraction, against
+  16.39 um2 before.
+- The bank is half as wide (84.00 um), so SAE and EQB carry 23.0 and 15.0 fF.
+- WLEN is gated into the four high predecode lines instead of the WLEN
+  inputs of the 16 row gates.
 
-The TAIL copy is removed in commit 2ae3955, where the two XTAIL fingers stand
-at the ends of the input pair in place of the shorted dummies. TAIL of
-amplifier 0 now carries 5.70 um2 of n-diffusion in the extraction, against
-16.39 um2 before (Sense bank layout, section 5). The read energy has not
-been simulated on the new extraction.
+The ``checkerboard`` row at ``tt`` on the extraction then reads the figure
+given in the README, from the run named there.
