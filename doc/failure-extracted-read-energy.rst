@@ -57,8 +57,8 @@ slowest, as the budget of the architecture assumes.
 ------
 
 - One trim device a weight, with the weight set by channel length, in
-  place of seven equal units a side (note "Trim step over the corners",
-  section 6). The bank carries about a quarter of the always-on gate area.
+  place of seven equal units a side (note "Trim step too large and not
+  binary", section 6). The bank carries about a quarter of the always-on gate area.
 - The two XTAIL fingers stand at the ends of the input pair in place of the
   shorted dummies (commit 2ae3955), so no shorted device carries TAIL. TAIL
   of amplifier 0 carries 5.70 um2 of n-diffusion in the extraction, against
