@@ -39,6 +39,12 @@ DRIVER_P_W     = 840     # XP1 of each trim cell
 DRIVER_N_W     = 420     # XN1
 
 # ============================================================================
+# Resets
+# ============================================================================
+
+RESET_W = 420     # XRS1 to XRS5, width in nm
+
+# ============================================================================
 # Layers
 # ============================================================================
 
@@ -970,9 +976,12 @@ def draw_amplifier(layout):
     # ------------------------------------------------------------------
     y_p = y_sab + BUS_PITCH + 405
     y_sae = y_p - 405
-    # OUTN crosses three tracks below OUTP, since adjacent tracks coupled the
-    # two outputs by 2.4 fF
-    y_cross_p = y_sae - 2 * TRACK_PITCH
+    # The shield of SAE stands two tracks below it, not one, because on the
+    # next track it put 5.3 fF on SAE across the bank. OUTN crosses three
+    # tracks below OUTP, since adjacent tracks coupled the two outputs by
+    # 2.4 fF.
+    y_shield_sae = y_sae - 2 * TRACK_PITCH
+    y_cross_p = y_shield_sae - TRACK_PITCH
     y_cross_n = y_cross_p - 3 * TRACK_PITCH
     vdd_rail = y_p + 1500 + 310 + 500
     y_eqb = vdd_rail + 875
@@ -980,14 +989,14 @@ def draw_amplifier(layout):
     x_rs1 = ln1_x + latch_n1.width + 270
     pmos = [
         # device, x of its left end
-        (Mos("XRS3", "p", 1000, 150, ["VDD", "XP"], ["SAE"]), x_rs3),
-        (Mos("XRS5", "p", 420, 150, ["VDD", "TAIL"], ["SAE"]), x_rs5),
+        (Mos("XRS3", "p", RESET_W, 150, ["VDD", "XP"], ["SAE"]), x_rs3),
+        (Mos("XRS5", "p", RESET_W, 150, ["VDD", "TAIL"], ["SAE"]), x_rs5),
         (Mos("XLP1", "p", 1500, 300, ["OUTN", "VDD", "OUTN"], ["OUTP", "OUTP"]), ln1_x),
-        (Mos("XRS1", "p", 1000, 150, ["OUTN", "VDD"], ["SAE"]), x_rs1),
+        (Mos("XRS1", "p", RESET_W, 150, ["OUTN", "VDD"], ["SAE"]), x_rs1),
         (Mos("XEQ", "p", 1000, 150, ["VDD", "SA", "SAB", "VDD"], ["EQB"] * 3), axis - 905),
-        (Mos("XRS2", "p", 1000, 150, ["VDD", "OUTP"], ["SAE"]), mirrored(x_rs1) - 830),
+        (Mos("XRS2", "p", RESET_W, 150, ["VDD", "OUTP"], ["SAE"]), mirrored(x_rs1) - 830),
         (Mos("XLP2", "p", 1500, 300, ["OUTP", "VDD", "OUTP"], ["OUTN", "OUTN"]), ln2_x),
-        (Mos("XRS4", "p", 1000, 150, ["XN", "VDD"], ["SAE"]), mirrored(x_rs3) - 830),
+        (Mos("XRS4", "p", RESET_W, 150, ["XN", "VDD"], ["SAE"]), mirrored(x_rs3) - 830),
     ]
     placed = {}
     for device, x0 in pmos:
@@ -1003,8 +1012,9 @@ def draw_amplifier(layout):
 
     # SAE to the resets, EQB to the equalizer. EQB runs above the row, away
     # from SAE, because the two bank-wide lines side by side put 18 fF on SAE.
-    line(canvas, "met3", y_sae, 0, width, 165)
-    line(canvas, "met3", y_eqb, 0, width, 165)
+    # Both are at the minimum width of metal 3.
+    line(canvas, "met3", y_sae, 0, width, 150)
+    line(canvas, "met3", y_eqb, 0, width, 150)
     for name in ("XRS5", "XRS3", "XRS1", "XRS2", "XRS4"):
         y, xs = placed[name][("gate", "SAE")]
         x = xs[0] - 400 if name in ("XRS5", "XRS3") else xs[0] + 400 if name == "XRS4" else xs[0]
@@ -1060,7 +1070,7 @@ def draw_amplifier(layout):
     # output more than to the other
     shield_x1 = min(x_outp_gate, x_outn, x_outn_gate, x_outp) - 700
     shield_x2 = max(x_outp_gate, x_outn, x_outn_gate, x_outp) + 700
-    for y_shield in (y_sae - TRACK_PITCH, y_cross_n - TRACK_PITCH):
+    for y_shield in (y_shield_sae, y_cross_n - TRACK_PITCH):
         line(canvas, "met3", y_shield, shield_x1, shield_x2, 165)
         canvas.via3(shield_x1 + 200, y_shield)
         canvas.box("met4", 465 - 165, y_shield - 165, shield_x1 + 365, y_shield + 165)
