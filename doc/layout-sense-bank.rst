@@ -72,11 +72,14 @@ column, in the space between the NMOS latch pair and the input pair on the
 other side, joins the latch gates of both bands, and one metal-3 crossing in
 band 6 joins the two columns. The OUTN crossing runs three tracks below the
 OUTP crossing, because on adjacent tracks they coupled the two outputs by
-2.4 fF. A VDD metal-3 shield runs one track below SAE and another one track
-below the OUTN crossing, both strapped on metal 4 to the VDD spine, so SAE
-couples to neither output more than to the other (Systematic offset of the
-drawn sense bank, section 3). The XP, XN and TAIL resets get short metal-2
-columns from their lines. The TAIL reset stands beside the XP reset at the
+2.4 fF. A VDD metal-3 shield runs two tracks below SAE, one track above the
+OUTP crossing, and another one track below the OUTN crossing, both strapped
+on metal 4 to the VDD spine, so SAE couples to neither output more than to
+the other (Systematic offset of the drawn sense bank, section 3). On the
+track next to SAE the shield put 5.3 fF on SAE across the bank. SAE and EQB
+are drawn at the minimum metal-3 width of 0.30 um. The five resets are
+minimum PMOS (0.42/0.15 um), and the XP, XN and TAIL resets get short
+metal-2 columns from their lines. The TAIL reset stands beside the XP reset at the
 left end of the PMOS band, 1.6 um from the OUTN column, because beside XLP1
 its column put 0.75 fF between TAIL and OUTN alone. EQB runs above the PMOS
 band, away from SAE, because the two bank-wide metal-3 lines side by side
@@ -183,70 +186,87 @@ lines on li.
 5. Wiring and junction loads
 ----------------------------
 
-The wiring capacitance of amplifier 0, summed from the capacitors of the
-extraction that ``signoff extract signoff/sense_bank.toml sense_bank``
-writes, is given below for the drawing with seven trim units a side (commit
-73bf494, extracted against the schematic of its units), for the first
-drawing of three devices a side with XTAIL at the pair ends (commit
-2ae3955), and for the present drawing (commit a526e6b). SAE and EQB are
-bank-wide. The figures come from
-``python3 scripts/net_loads.py build/extracted/sense_bank.spice`` with the
-net names of amplifier 0 (``xa0_tail`` and so on) and ``SAE`` and ``EQB``.
+The loads of amplifier 0 are summed from the extraction that
+``signoff extract signoff/sense_bank.toml sense_bank`` writes, with
+``python3 scripts/net_loads.py build/extracted/sense_bank.spice`` and the
+net names of amplifier 0 (``xa0_tail`` and so on), ``SAE`` and ``EQB``.
+SAE and EQB are bank-wide. The wiring capacitance is given below for the
+drawing with 1 um resets (commit 6c6e596) and for the present drawing
+(commit 8877509).
 
-============== ============== ============== ==============
-Net            Seven units    First redraw   Now (fF)
-               (fF)           (fF)
-============== ============== ============== ==============
-TAIL           12.5           7.3            7.1
-XP             7.5            5.4            5.3
-XN             6.8            4.5            4.7
-OUTN           6.8            7.2            6.8
-OUTP           6.8            6.7            6.6
-SAE            34.9           22.9           23.0
-EQB            23.4           15.0           15.0
-All wiring     750            431            433
-============== ============== ============== ==============
+============== ================ ================
+Net            1 um resets (fF) Now (fF)
+============== ================ ================
+TAIL           7.12             7.16
+XP             5.32             5.21
+XN             4.74             4.65
+OUTN           6.81             6.94
+OUTP           6.58             6.63
+SAE            23.01            20.30
+EQB            14.96            14.75
+All wiring     435.1            432.0
+============== ================ ================
 
-SAE and EQB fell by a third with the narrower cell. The shorter lines took
-about 2 fF from XP and from XN, and 5 fF from TAIL. In the first redraw the TAIL reset
-stood beside XLP1, and its column raised OUTN 0.5 fF above OUTP. The
-present drawing moved it, stepped XN down to the drain line as XP runs, and
-dropped TAIL a pitch under the pair. OUTN and OUTP now differ by 0.23 fF
-and XP and XN by 0.6 fF, against 0.06 fF and 0.7 fF with seven units. Most
-of the XP excess is TAIL coupling (2.07 fF on XP, 1.36 fF on XN), because
-XP runs over TAIL through the pair and XN does not.
+SAE lost 2.7 fF, almost all of it the VDD shield that moved from the next
+track to the one after it. The coupling of SAE over the whole bank is split
+by neighbour below, from the same extractions. The VSS figure includes the
+substrate, which the extraction joins to VSS. The two metal-4 spines that
+SAE crosses in each amplifier overlap it by 0.22 um2 in all and are a small
+part of the VDD figure.
 
-The n-diffusion of the nodes that swing on every read is given below, as
-the sums of ``ad`` and ``as`` (area) and of ``pd`` and ``ps`` (perimeter)
-over the devices of amplifier 0, from the same script. The schematic column
-sums the values written beside the devices of the present schematic. The
-p-diffusion did not change (0.14 um2 on TAIL, 0.34 um2 on XP and XN, 1.36
-um2 on OUTN and OUTP).
+============== ================ ================
+Neighbour      1 um resets (fF) Now (fF)
+============== ================ ================
+VDD            8.57             5.78
+VSS            6.26             6.34
+EQB            2.13             2.08
+SA and SAB     1.35             1.49
+OUTN           1.27             1.27
+OUTP           1.30             1.29
+XP, XN, TAIL   2.08             2.00
+============== ================ ================
+
+SAE still couples to OUTN and OUTP alike. The two outputs now differ by
+0.31 fF, against 0.23 fF before. With the resets shrunk and the crossings
+in their old places they differed by 0.22 fF, so the rest comes from the
+OUTN crossing, which now runs one track lower. XP and XN differ by 0.56 fF,
+as before. Most of the EQB coupling to SAE is the EQB gate line of
+the equalizer, which lies under SAE, and the EQB column that rises through
+it on the axis. Both were left in place, because moving the column off the
+axis would couple EQB more to one input than to the other.
+
+Besides the wiring, SAE drives the XTAIL gate (4/0.15 um) and the five
+reset gates in each amplifier, 2.10 um of PMOS gate width against 4.42 um
+with 1 um resets. The diffusion of the nodes that swing on every read is
+given below as the sums of ``ad`` and ``as`` (area) and of ``pd`` and
+``ps`` (perimeter) over the devices of amplifier 0, from the same script.
 
 ======= ================== ================== ==================
-Net     Schematic          Seven units        Now
-        (um2, um)          (um2, um)          (um2, um)
+Net     n-diffusion        p-diffusion,       p-diffusion,
+        (um2, um)          1 um resets        now (um2, um)
+                           (um2, um)
 ======= ================== ================== ==================
-TAIL    9.09, 67.9         16.39, 117.2       5.70, 41.2
-XP      5.01, 37.4         3.97, 28.8         3.69, 25.8
-XN      5.01, 37.4         3.97, 28.8         3.69, 25.8
-OUTN    1.16, 8.6          0.68, 4.7          0.68, 4.7
-OUTP    1.16, 8.6          0.68, 4.7          0.68, 4.7
+TAIL    5.70, 41.2         0.14, 1.5          0.14, 1.5
+XP      3.69, 25.8         0.34, 2.7          0.14, 1.5
+XN      3.69, 25.8         0.34, 2.7          0.14, 1.5
+OUTN    0.68, 4.7          1.36, 10.0         1.16, 8.9
+OUTP    0.68, 4.7          1.36, 10.0         1.16, 8.9
 ======= ================== ================== ==================
 
-With seven units a side, Magic wrote the whole TAIL diffusion (8.96 um2 and
-63.6 um) a second time as the source of one of the two shorted TAIL dummies
-at the ends of the input pair, worth 9 to 14 fF on TAIL at the kit's
-junction capacitance. No shorted device touches TAIL now, so the
-extraction carries the drawn TAIL diffusion once. Three devices a side also
-need fewer S strips than fourteen units. XP and XN lost 0.28 um2 each with
-the fewer drain strips.
+The n-diffusion did not change. With seven trim units a side, TAIL carried
+16.39 um2 and 117.2 um of n-diffusion, because Magic wrote the whole TAIL
+diffusion a second time as the source of one of the two shorted TAIL
+dummies at the ends of the input pair, worth 9 to 14 fF on TAIL at the
+kit's junction capacitance. No shorted device has touched TAIL since XTAIL
+took the place of those dummies (commit 2ae3955). Each reset is 0.42 um wide because it
+restores a node of 20 to 30 fF within the 4 ns low phase, where a minimum
+PMOS has a time constant of 0.25 to 0.35 ns at ``ss``, 1.5 V.
 
 6. Results
 ----------
 
 The figures below come from ``signoff run signoff/sense_bank.toml -j 1`` on
-commit a526e6b, which ends SIGNOFF PASS.
+commit 8877509, which ends SIGNOFF PASS.
 
 =========================== ============================================
 Check                       Result
@@ -255,36 +275,53 @@ DRC, kit KLayout deck       pass, no violation
 DRC, Magic full rules       pass, no violation
 LVS, Magic and netgen       pass, 316 devices and 32 ports
 Area                        2788.4 um2
-Wiring capacitance          433 fF
+Wiring capacitance          432 fF
 Planted fault               trim_drain_open caught by LVS
 =========================== ============================================
 
-The sense delay, SAE rise to Q over the timed reads, is given below. The
-extracted figures are the values of that run at each corner, and the
-schematic figures come from
-``signoff sim signoff/sense_bank.toml sense --corner C --samples 0 -j 1 --schematic``
-on the same commit. The limit is 1.4 ns at every corner.
+The sense delay, SAE rise to Q over the eight timed reads, is given below.
+The extracted figures are the values of that run at each corner, and the
+1 um column comes from the same command on commit 6c6e596. The schematic
+figures come from
+``signoff sim signoff/sense_bank.toml sense --corner tt,ss,ff,fast_n_hot,slow_n_cold --samples 0 -j 1 --schematic``
+on commit 8877509. The limit is 1.4 ns at every corner.
 
-============= ===== ============== ============== ========
-Corner        VDD   Extracted (ns) Schematic (ns) Status
-============= ===== ============== ============== ========
-tt            1.8   0.54 to 0.55   0.42 to 0.43   met
-ss            1.5   1.11 to 1.12   0.83 to 0.85   met
-ff            1.95  0.41 to 0.42   0.32 to 0.33   met
-fast_n_hot    1.5   0.82 to 0.85   0.65 to 0.65   met
-slow_n_cold   1.5   0.89 to 0.89   0.67 to 0.69   met
-============= ===== ============== ============== ========
+============= ===== ============== ============== ============== ========
+Corner        VDD   Extracted (ns) 1 um resets,   Schematic (ns) Status
+                                   extracted (ns)
+============= ===== ============== ============== ============== ========
+tt            1.8   0.53 to 0.54   0.54 to 0.54   0.41 to 0.42   met
+ss            1.5   1.05 to 1.06   1.08 to 1.10   0.78 to 0.79   met
+ff            1.95  0.40 to 0.41   0.41 to 0.42   0.32 to 0.33   met
+fast_n_hot    1.5   0.79 to 0.83   0.81 to 0.84   0.63 to 0.63   met
+slow_n_cold   1.5   0.85 to 0.86   0.87 to 0.88   0.64 to 0.66   met
+============= ===== ============== ============== ============== ========
 
-The margin at ``ss`` is 278 ps, against 104 ps with seven units (1.29 to
-1.30 ns extracted and 0.89 to 0.90 ns on the schematic of its units). The
-extraction adds 0.28 ns to the schematic at ``ss``, against 0.39 ns before.
-The first redraw gave 1.11 to 1.18 ns at ``ss`` with the same command, and
-the spread between reads narrowed once its OUTN excess was removed.
-Before the latch row was redrawn, the wider latch met the row with about
-10 ps and raised the standby current at ``ff`` over its limit (Standby
-current of the wider SR latch, section 2). The first drawing missed the row
-(Drawn sense bank: offset and sense delay).
+The margin at ``ss`` is 336 ps, against 303 ps with 1 um resets. The
+worst read is 6 to 33 ps faster at every corner, as expected from the
+smaller reset drains on OUTN, OUTP, XP and XN.
 
-The trimmed offset and the read energy have not been simulated on this
-extraction. The ``trim_direction`` bench, which found the systematic offset
-of the earlier drawing, has not been run on it either.
+The ``trim_direction`` bench was run once on this extraction, with
+``signoff sim signoff/gamsram.toml trim_direction --corner ss --samples 0 --seed 1 -j 1``
+and a ``[[cell]]`` entry for ``sense_bank`` (``layout =
+"build/gds/sense_bank.gds"``, ``parasitics = "c"``) added to
+``signoff/gamsram.toml`` for that run only. Its figures are listed below.
+
+================================== ===================
+Figure                             ``ss``, extracted
+================================== ===================
+Toggle split at code zero          -4.46 and -3.46 mV
+Full-scale correction, up          10.88 mV
+Full-scale correction, down        11.00 mV
+Slowest decision after SAE         5.41 ns
+Undecided reads                    6
+================================== ===================
+
+Both signs move the toggle split the right way, well above the 1 mV limit
+of the ``trim_direction`` row. The bench was not run on commit 6c6e596, so
+the code-zero split has no figure from the 1 um drawing to compare with.
+The read energy, the trimmed offset and the ``trim_direction`` bench at the
+other corners have not been run on this extraction. The offset referral
+(Offset referral, section 4) was measured with 1 um resets, and the
+``offset_referral`` bench still carries its own copy of the amplifier with
+them.
