@@ -55,11 +55,12 @@ XBTM    tm_out  0 0 vbench vbench tm   sky130_fd_sc_hd__buf_2
 * ============================================================================
 * Reads only, so WEN is high and D low.
 XTIMING clk cen vdd tm a0 a1 a2 a3 a4 a5 0 0 0 0
-+       ra2 ra3 ra4 ra5 wlen pre_b eqb sae rsb0 rsb1 rsb2 rsb3 ws0 ws1 ws2 ws3
++       ra2 ra3 ra4 ra5 wlenb pre_b eqb sae rsb0 rsb1 rsb2 rsb3 ws0 ws1 ws2 ws3
 +       wd0 wd1 wd2 wd3 vdd 0 timing_control
 
-* WLEN load, the decoder's 16 NAND3 inputs and their wire
-CWLEN   wlen    0       20f
+* WLENB load, the four enable gates of the high predecoder (13.5 fF of
+* switched charge at tt) and their 6 fF wire
+CWLENB  wlenb   0       20f
 
 * SAE wire to the four amplifiers
 CSAE    sae     0       8f

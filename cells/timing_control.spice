@@ -30,6 +30,18 @@ XPB     Y    B    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XPC     Y    C    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends timing_control_nand3
 
+.subckt timing_control_nand3_wide A B C Y VDD VSS
+* stack at 2.5 um for the four 4 um enable gates and 6 fF of wire on WLENB
+XNA     Y    A    N1   VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58 ps=5.58
+XNB     N1   B    N2   VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58 ps=5.58
+XNC     N2   C    VSS  VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58 ps=5.58
+* only A ends the access, so only its PMOS is widened, to 2.0; the others
+* stay at the inverter's width
+XPA     Y    A    VDD  VDD sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XPB     Y    B    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC     Y    C    VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends timing_control_nand3_wide
+
 .subckt timing_control_nor2 A B Y VDD VSS
 * two series PMOS at twice the inverter's width, so the rise matches
 XNA     Y    A    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -73,7 +85,7 @@ XPF     Q    CKB  X    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * ============================================================================
 
 .subckt timing_control CLK CEN WEN TM A0 A1 A2 A3 A4 A5 D0 D1 D2 D3
-+ RA2 RA3 RA4 RA5 WLEN PRE_B EQB SAE RSB0 RSB1 RSB2 RSB3 WS0 WS1 WS2 WS3
++ RA2 RA3 RA4 RA5 WLENB PRE_B EQB SAE RSB0 RSB1 RSB2 RSB3 WS0 WS1 WS2 WS3
 + WD0 WD1 WD2 WD3 VDD VSS
 
 * clock buffer, three stages into the 15 fF internal clock and 13 latches
@@ -128,10 +140,9 @@ XGOI    GOB  GO   VDD  VSS timing_control_inv
 * ============================================================================
 * Wordline enable
 * ============================================================================
-* WLEN drives 16 NAND3 inputs of the decoder and their wire, about 20 fF
-XWLG    ACT  PRE_B TMLB WLENB VDD VSS timing_control_nand3
-XNWL    WLEN WLENB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
-XPWL    WLEN WLENB VDD VDD sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
+* WLENB gates the four high predecode lines in the decoder. In trim mode TMLB
+* holds it high, so every predecode line and wordline stays low.
+XWLG    ACT  PRE_B TMLB WLENB VDD VSS timing_control_nand3_wide
 
 * ============================================================================
 * Read and write flags, column decode

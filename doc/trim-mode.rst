@@ -10,10 +10,11 @@ Trim mode
 
 A trim-mode access is a read in which no wordline rises. TM is latched with
 the other inputs on the rising clock edge. In ``timing_control`` the latched
-TMLB is the third input of the NAND3 that makes WLEN, so WLEN stays low for
-the whole access, and the latched TM also holds the write flag low, so no
-write select opens. The column of A[1:0] is still selected, PRE_B and EQB
-release and SAE fires as in a read. Each amplifier therefore decides on
+TMLB is the third input of the NAND3 that makes WLENB, so WLENB stays high
+for the whole access and holds every gated predecode line of the row decoder
+low. The latched TM also holds the write flag low, so no write select
+opens. The column of A[1:0] is still selected, PRE_B and EQB release and
+SAE fires as in a read. Each amplifier therefore decides on
 equal inputs, and Q[i] gives the sign of amplifier i's offset with its
 present code.
 

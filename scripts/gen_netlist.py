@@ -16,6 +16,9 @@ MUX = 4
 BITLINE_FF = 10
 WORDLINE_FF = 7
 AMP_INPUT_FF = 3
+# WLENB runs from the timing block to the four enable gates of the high
+# predecoder, about as far as a predecode line runs, so it takes that line's 6 fF
+ENABLE_FF = 6
 
 HEADER = """\
 * ----------------------------------------------------------------------------
@@ -84,9 +87,9 @@ def top_netlist(probe=False):
     rsb = [f"rsb{c}" for c in range(MUX)]
     ws = [f"ws{c}" for c in range(MUX)]
     wd = [f"wd{b}" for b in range(BITS)]
-    out.append(wrap(["xtiming CLK CEN WEN TM", *address, *data, "ra2 ra3 ra4 ra5 wlen pre_b eqb sae",
+    out.append(wrap(["xtiming CLK CEN WEN TM", *address, *data, "ra2 ra3 ra4 ra5 wlenb pre_b eqb sae",
                      *rsb, *ws, *wd, supply["timing"], "VSS timing_control"]))
-    out.append(wrap(["xdecoder ra2 ra3 ra4 ra5 wlen", *[f"wl{r}" for r in range(ROWS)], supply["decoder"], "VSS row_decoder"]))
+    out.append(wrap(["xdecoder ra2 ra3 ra4 ra5 wlenb", *[f"wl{r}" for r in range(ROWS)], supply["decoder"], "VSS row_decoder"]))
 
     out.append("\n* " + "=" * 76 + "\n* Array and precharge\n* " + "=" * 76)
     out.append(wrap(["xarray", *[f"bl{c} blb{c}" for c in range(COLUMNS)], *[f"wl{r}" for r in range(ROWS)],
@@ -107,6 +110,7 @@ def top_netlist(probe=False):
     for b in range(BITS):
         out.append(f"csa{b}    sa{b}    VSS {AMP_INPUT_FF}f")
         out.append(f"csab{b}   sab{b}   VSS {AMP_INPUT_FF}f")
+    out.append(f"cwlenb   wlenb   VSS {ENABLE_FF}f")
     out.append(f".ends {name}\n")
     return "\n".join(out)
 

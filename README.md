@@ -20,10 +20,10 @@ The diagram shows the signal flow of one access.
  CLK CEN WEN TM A[5:0] D[3:0]
   |   |   |   |    |      |
   v   v   v   v    v      v
- +------------------------------+  RA[5:2], WLEN  +-------------+  WL[15:0]
+ +------------------------------+  RA[5:2], WLENB +-------------+  WL[15:0]
  | timing_control               |---------------->| row_decoder |-----------+
  | input latches, clock buffer, |                 +-------------+           |
- | PRE_B, WLEN, EQB, column     |                                           v
+ | PRE_B, WLENB, EQB, column    |                                           v
  | selects, SAE chain           |  PRE_B   +-----------+   +---------------------------+
  |                              |--------->| precharge |-->| 16 x 16 bitcell array     |
  |                              |          |   x 16    |   | (256 x bitcell, CR = 2)   |
