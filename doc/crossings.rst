@@ -29,7 +29,9 @@ Every run used ``--samples 0 -j 1``. The ``bitcell`` and ``pattern`` benches
 ran ``signoff/gamsram.toml`` on the schematic, and the ``sense`` bench ran
 ``signoff/sense_bank.toml`` on the extraction of the drawn bank. The
 ``pattern`` bench covers the row decoder, precharge, column mux, timing
-control and the sense bank in the macro.
+control and the sense bank in the macro. The runs were made before the trim
+devices were weighted by length, the bank redrawn at half its width and
+WLEN gated into the predecoder, and they have not been repeated since.
 
 2. Results
 ----------

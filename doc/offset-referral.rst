@@ -69,7 +69,11 @@ gN      ``--at group=N --at shift=S --at centre0=-0.0006`` (and centre1 to
 The SR latch and output inverters of ``cells/sense_bank.spice`` were
 resized again after these runs, when the latch row was redrawn (high-Vt
 pull-ups and smaller devices), and the copy in the bench still holds the
-widened sizes. The referral has not been rerun with them.
+widened sizes. Since then the trim has become one always-on device a
+weight and the reset devices 0.42 um wide (notes "Offset trim of the sense
+amplifier" and "Sense bank layout"). The copy in the bench carries seven
+source-switched units a side and 1 um resets, and the referral has not been
+rerun with the present bank.
 
 3. Threshold mismatch of the kit
 --------------------------------
