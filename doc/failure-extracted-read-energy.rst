@@ -45,3 +45,62 @@ at the ends of the input pair in place of the shorted dummies. TAIL of
 amplifier 0 now carries 5.70 um2 of n-diffusion in the extraction, against
 16.39 um2 before (Sense bank layout, section 5). The read energy has not
 been simulated on the new extraction.
+
+The wordline enable now gates the four high predecode lines instead of the
+16 row gates (commit e9938eb), so WLENB reaches four NOR2 inputs and one
+predecode line rises in each access. The figures below are on the
+schematic, before at commit 14c840d and after at commit e9938eb, each from
+one ``signoff sim signoff/gamsram.toml BENCH --samples 0 -j 1`` run at the
+corner shown. Every bit and sign error count was 0 in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Before
+     - After
+   * - Read energy, whole macro
+     - ``energy``, ``tt``
+     - 3.663 pJ
+     - 3.612 pJ
+   * - Read energy, ``timing_control``
+     - ``energy``, ``tt``
+     - 1.104 pJ
+     - 1.028 pJ
+   * - Read energy, ``row_decoder``
+     - ``energy``, ``tt``
+     - 0.184 pJ
+     - 0.243 pJ
+   * - Read energy, ``sense_bank``
+     - ``energy``, ``tt``
+     - 1.252 pJ
+     - 1.212 pJ
+   * - Read energy
+     - ``checkerboard``, ``tt``
+     - 3.705 pJ
+     - 3.692 pJ
+   * - Wordline to SAE
+     - ``pattern``, ``slow_n_cold``, 1.5 V
+     - 1.135 ns
+     - 1.150 ns
+   * - Read access
+     - ``pattern``, ``slow_n_cold``, 1.5 V
+     - 2.872 ns
+     - 2.863 ns
+   * - Read access
+     - ``pattern``, ``ss``, 1.5 V
+     - 3.494 ns
+     - 3.638 ns
+   * - Wordline peak in trim mode
+     - ``trim_mode``, ``ff``
+     - not run
+     - 2.96 mV
+
+The precharge, array and mux energies moved by less than 0.01 pJ. The
+saving in ``timing_control`` and ``row_decoder`` together is 0.017 pJ,
+because the enable gates need wide series PMOS to raise the gated line in
+time, and WLENB still carries 13.5 fF of their gates at ``tt``. At
+``ss`` the wider XWLG loads PRE_B and ACT, so the clock-to-SAE path and the
+read access are later. The extraction has not been simulated with the
+change.
