@@ -51,7 +51,8 @@ The wordline enable now gates the four high predecode lines instead of the
 predecode line rises in each access. The figures below are on the
 schematic, before at commit 14c840d and after at commit e9938eb, each from
 one ``signoff sim signoff/gamsram.toml BENCH --samples 0 -j 1`` run at the
-corner shown. Every bit and sign error count was 0 in both.
+corner shown. Every run gave 0 bit errors, and ``trim_mode`` gave 0 sign
+errors.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +101,8 @@ corner shown. Every bit and sign error count was 0 in both.
 The precharge, array and mux energies moved by less than 0.01 pJ. The
 saving in ``timing_control`` and ``row_decoder`` together is 0.017 pJ,
 because the enable gates need wide series PMOS to raise the gated line in
-time, and WLENB still carries 13.5 fF of their gates at ``tt``. At
-``ss`` the wider XWLG loads PRE_B and ACT, so the clock-to-SAE path and the
-read access are later. The extraction has not been simulated with the
-change.
+time, and WLENB still carries 13.5 fF of their gates at ``tt``. The read
+access at ``ss`` is 0.14 ns later. In a scratch deck at ``slow_n_cold``,
+1.5 V, PRE_B rose 30 ps later under the wider XWLG, which delays both the
+wordline and SAE. That cause has not been checked at ``ss``. The extraction
+has not been simulated with the change.
