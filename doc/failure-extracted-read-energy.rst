@@ -67,5 +67,66 @@ slowest, as the budget of the architecture assumes.
 - WLEN is gated into the four high predecode lines instead of the WLEN
   inputs of the 16 row gates.
 
+The wordline enable now gates the four high predecode lines instead of the
+16 row gates (commit e9938eb), so WLENB reaches four NOR2 inputs and one
+predecode line rises in each access. The figures below are on the
+schematic, before at commit 14c840d and after at commit e9938eb, each from
+one ``signoff sim signoff/gamsram.toml BENCH --samples 0 -j 1`` run at the
+corner shown. Every run gave 0 bit errors, and ``trim_mode`` gave 0 sign
+errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Before
+     - After
+   * - Read energy, whole macro
+     - ``energy``, ``tt``
+     - 3.663 pJ
+     - 3.612 pJ
+   * - Read energy, ``timing_control``
+     - ``energy``, ``tt``
+     - 1.104 pJ
+     - 1.028 pJ
+   * - Read energy, ``row_decoder``
+     - ``energy``, ``tt``
+     - 0.184 pJ
+     - 0.243 pJ
+   * - Read energy, ``sense_bank``
+     - ``energy``, ``tt``
+     - 1.252 pJ
+     - 1.212 pJ
+   * - Read energy
+     - ``checkerboard``, ``tt``
+     - 3.705 pJ
+     - 3.692 pJ
+   * - Wordline to SAE
+     - ``pattern``, ``slow_n_cold``, 1.5 V
+     - 1.135 ns
+     - 1.150 ns
+   * - Read access
+     - ``pattern``, ``slow_n_cold``, 1.5 V
+     - 2.872 ns
+     - 2.863 ns
+   * - Read access
+     - ``pattern``, ``ss``, 1.5 V
+     - 3.494 ns
+     - 3.638 ns
+   * - Wordline peak in trim mode
+     - ``trim_mode``, ``ff``
+     - not run
+     - 2.96 mV
+
+The precharge, array and mux energies moved by less than 0.01 pJ. The
+saving in ``timing_control`` and ``row_decoder`` together is 0.017 pJ,
+because the enable gates need wide series PMOS to raise the gated line in
+time, and WLENB still carries 13.5 fF of their gates at ``tt``. The read
+access at ``ss`` is 0.14 ns later. In a scratch deck at ``slow_n_cold``,
+1.5 V, PRE_B rose 30 ps later under the wider XWLG, which delays both the
+wordline and SAE. That cause has not been checked at ``ss``. The extraction
+has not been simulated with the change.
+
 The ``checkerboard`` row at ``tt`` on the extraction then reads the figure
 given in the README, from the run named there.
