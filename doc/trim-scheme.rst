@@ -398,3 +398,113 @@ Corner           +7       -7
 ===============  =======  =======
 
 Every correction is negative, so the row fails at every corner.
+
+4. Figures on the extraction
+----------------------------
+
+The figures of this section come from the drawn bank as ``signoff``
+extracts it from ``build/gds/sense_bank.gds``. The runs used a working copy
+of ``signoff/gamsram.toml`` with a ``[[cell]]`` entry for ``sense_bank``
+(that layout, with ``parasitics = "c"`` unless stated), which is not part of
+the committed configuration. Every run used seed 1 and no samples, and
+``ss`` is 1.5 V, 0 C.
+
+4.1 Source node history
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The search changes the code at the clock edge of the access that judges it.
+A trim device deselected at that edge leaves its MID node floating at the
+level of the read before, whereas in a static read the device has been off
+for many cycles. The ``trim_history`` bench is the ``trim_step`` bench with
+trim pins that hold a code ``prev`` through each forced read and step to
+``code`` with the clock source at the edges of the judged reads A and B, as
+the search register does. With ``prev`` equal to ``code`` it reads a static
+code.
+
+On the extraction at ``ss`` the judged split of ``trim_step`` lay 4.5 mV
+below the split that the coupled step gives, at every step of the
+bisection. Because the bounds take the measured split, the bisection drifted
+down and ended with a 9.0 mV bracket at codes +3 and +4 (first command
+below). ``trim_history`` therefore asks each step less the bias that the
+last judged read showed, and its bracket was at most 0.09 mV.
+
+The bench is not listed in the configuration. It was run with ngspice
+alone on a copy of the ``run.sp`` that the first command below wrote, with
+the body replaced by ``benches/trim_history.sp`` and the ``code`` and
+``prev`` parameters and ``steps`` set to 10 in it.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml trim_step --corner ss --samples 0 --seed 1 -j 1
+       --at steps=10 --at code0=3 --at code1=3 --at code2=3 --at code3=3
+   ngspice -b run.sp
+
+The table below gives the toggle split, as the mean over the four
+amplifiers, for each change of code and for the static code it ends at.
+All four amplifiers carry the same codes.
+
+==========  ===========  ============  ===============  ==========================
+Change      Static (mV)  Changed (mV)  Difference (mV)  Device deselected at edge
+==========  ===========  ============  ===============  ==========================
++4 to +3    10.30        9.65          -0.65            weight 4
++3 to +4    13.96        13.80         -0.15            weights 1 and 2
++2 to +1    2.41         2.19          -0.22            weight 2
++1 to 0     -1.65        -1.50         +0.15            weight 1
+==========  ===========  ============  ===============  ==========================
+
+The difference of each amplifier lies within 0.09 mV of the mean. The
+largest, -0.65 mV when weight 4 is deselected, is a sixth of the 4.06 mV
+step of weight 1 on this extraction (static codes 0 and +1). The hysteresis
+was -0.66 to -0.80 mV in every run. Other changes, other corners and the
+schematic were not run. A run took 330 to 415 s of CPU and 240 to 335 s of
+wall time, because ngspice kept a second thread busy.
+
+4.2 Resistance of the tail path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The outer XIN1 fingers share their diffusion with XTAIL, and the diffusion
+narrows from 3.0 to 2.0 um beside them, while XIN2 reaches XTAIL through
+straps and metal. The C-only extraction holds no resistance, so the
+``trim_direction`` bench was run on the schematic, on the C-only extraction
+and on an RC extraction. The RC runs were made in a scratch worktree of
+commit 8b44aa2 with ``parasitics = "rc"`` in the same entry, after
+``make all``. The commands were as follows, with C the corner.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml trim_direction --corner C --samples 0 --seed 1 -j 1
+   signoff sim signoff/gamsram.toml trim_direction --corner C --samples 0 --seed 1 -j 1
+       --schematic
+
+The table below gives the toggle split at code 0 of amplifiers 0 and 3 and
+the corrections at full scale. Both RC runs stopped with the bench's error
+that no toggle lay within 64 mV, so their entries are the last bisection
+bounds read from the log.
+
+=========  ===========  ==============  ===============  =======  =======
+Corner     Netlist      Code 0, amp 0   Code 0, amp 3    +7       -7
+=========  ===========  ==============  ===============  =======  =======
+``ss``     schematic    0.04            0.04             9.25     9.25
+``ss``     C only       -5.21           -4.09            9.94     10.19
+``ss``     RC           -52.1           -51.1
+``ff``     schematic    -0.09           -0.09            26.63    26.63
+``ff``     C only       -2.84           -0.96            27.44    26.81
+``ff``     RC           below -63.9     below -63.9
+=========  ===========  ==============  ===============  =======  =======
+
+All figures are in mV. On the C-only extraction the bank has an offset of
+-4.1 to -5.2 mV at ``ss`` and -1.0 to -2.8 mV at ``ff`` at code 0, with no
+resistance in the netlist, against under 0.1 mV on the schematic. Its
+corrections are 9.9 to 10.2 mV at ``ss`` and 26.8 to 27.4 mV at ``ff``.
+At ``ss`` six judged reads had not resolved by the end of the window, and
+the slowest decision took 4.36 ns. A C-only or schematic run took 22 to 27 s
+of CPU, and an RC run 825 s.
+
+In the RC runs amplifiers 0 and 3 toggled at -52.1 and -51.1 mV at ``ss``,
+and at ``ff`` every amplifier still read 1 at -63.9 mV, the bottom of the
+window. The RC netlist holds 4125 resistors with a median of 1.36 kOhm,
+and 846 of them lie above 100 kOhm, up to 38 GOhm. They include 1.68 MOhm in
+each SA net and up to 2.3 MOhm in SAE, far above what any layer gives
+over the lengths of this cell. The RC result is therefore not taken as the
+resistance of the tail path, and the difference between XIN1 and XIN2
+remains unmeasured.
