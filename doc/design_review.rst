@@ -437,15 +437,22 @@ in the sizing. The table lists each finding and what has been run since.
      - The XTAIL fingers at the ends of the pair give XIN1's outer fingers a
        shorter tail path than XIN2's, which a C-only extraction cannot see.
      - should fix
-     - A comparison of the code-zero toggle split on a C and an RC
-       extraction is in "Offset trim of the sense amplifier" where it has
-       been run. On the C extraction the bank alone shows -5.21 to
-       -4.09 mV at ``ss``.
+     - Not settled. The RC extraction gave resistances of up to 38 GOhm,
+       and its code-zero toggle split of about -52 mV at ``ss`` was not
+       taken as real. The C-only extraction shows -5.21 to -4.09 mV at
+       ``ss`` and -2.84 to -0.96 mV at ``ff`` on the bank alone, against
+       under 0.1 mV on the schematic ("Offset trim of the sense amplifier",
+       section 4.2). The trim removes it, and the trimmed-offset row runs
+       on the extraction.
    * - W4
      - A device deselected at the edge of a judged access starts with its
        source node at another level than a device off for many cycles.
      - should fix
-     - As for W3.
+     - Measured on the extraction at ``ss`` with the ``trim_history`` bench:
+       a code change at the judged edge moves the toggle split by -0.65 mV
+       (+4 to +3) to +0.15 mV (+1 to 0), at most a sixth of the 4.06 mV
+       weight-1 step ("Offset trim of the sense amplifier", section 4.1).
+       No change made.
    * - W5
      - Read energy on the extraction was not measured.
      - should fix

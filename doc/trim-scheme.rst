@@ -350,8 +350,9 @@ mean of the two code-zero amplifiers, positive when the sign acts the right
 way. The limit lies above the bracket and below the least correction
 measured.
 
-The table below gives one run a corner on the schematic, from the command
-below with C the corner. The slowest decision is the longest time from SAE
+The table below gives one run a corner on the schematic with seven equal
+units a side, from the command below with C the corner, before the devices
+were weighted by length. The slowest decision is the longest time from SAE
 passing half VDD to the two amplifier outputs lying half VDD apart, among
 the reads that resolved in the window.
 
@@ -381,6 +382,13 @@ The two benches disagreed for the earlier units as well, the other way round
 ("Trim step too large and not binary", section 3), and the cause has not
 been traced for this unit. The row therefore checks only the direction, and
 section 3.1 gives the range.
+
+With the weighted devices the same command gave 9.25 mV for each sign at
+``ss`` and 26.63 mV at ``ff`` on the schematic, and on the extraction of the
+drawn bank (with the ``sense_bank`` layout key) 9.94 and 10.19 mV at ``ss``
+and 27.44 and 26.81 mV at ``ff`` (section 4.2). After the reset devices were
+made 0.42 um wide, the extraction gave 10.88 and 11.00 mV at ``ss``, with
+code-zero toggle splits of -4.46 and -3.46 mV. The other corners run in CI.
 
 The planted fault ``trim_select_swapped`` exchanges the SIGN and SIGNB inputs
 of the two trim selects in every amplifier. The table below gives the
