@@ -203,9 +203,11 @@ The first CI run took 60 min of wall time and 420 min of CPU time on 8
 cores, and a rerun of that main on an idle 8-core machine about 490
 CPU-minutes, two thirds of it in the 40 trim samples. The levers measured since, the figures before and after each, and
 the CPU time and peak memory of every kind of run are in "Simulation cost".
-A whole ``.ci/run`` of commit 57dd6fe printed 245 CPU-minutes against the
-budget of 180, and
-``signoff/pending`` lists the budget until it is met.
+A whole ``.ci/run`` of commit 57dd6fe printed 245 CPU-minutes and one of
+commit ced81eb 227 against the budget of 180. Device bypass in the pattern,
+checkerboard and trim-mode benches brought the sum of the measured per-run
+times to about 204 CPU-minutes, and ``signoff/pending`` lists the budget
+until it is met.
 
 4. Findings while closing the corners
 -------------------------------------
