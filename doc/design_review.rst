@@ -276,8 +276,10 @@ was run and what stands open.
        signoff/gamsram.toml trim --corner ss --samples 4 --seed 1 -j 2``
        with the ``sense_bank`` layout key) gave trimmed offsets of -5.51 to
        +2.35 mV, and ``trim_direction`` at ``ss`` on the extraction a
-       code-zero toggle split of -5.21 to -4.09 mV on the bank alone.
-       The macro's rows now run on the extraction.
+       code-zero toggle split of -5.21 to -4.09 mV on the bank alone. On
+       40 samples the extraction reached -8.48 mV, so the macro's rows
+       still run on the schematic (note "Trimmed offset over the limit on
+       the extracted sense bank").
    * - D7
      - The trim step falls with supply and temperature. With the first unit,
        a forced 15 mV split searched at ``ff``, 1.95 V, 70 C ended at full
@@ -326,8 +328,9 @@ was run and what stands open.
      - Weighted trim devices (section 6), the TAIL diffusion no longer
        written twice by the extraction, a bank of half the width, and WLEN
        gated into the high predecode lines instead of the 16 row gates.
-     - Row ``read_energy`` on the extraction in CI (note "Read energy over
-       budget on the extracted sense bank").
+     - ``checkerboard`` at ``tt`` on the extraction, outside CI: 3.968 pJ
+       (note "Read energy over budget on the extracted sense bank"). The
+       row in CI runs on the schematic while the layout key is pending.
 
 5. Review of the source-switched trim unit
 ------------------------------------------
@@ -425,8 +428,10 @@ in the sizing. The table lists each finding and what has been run since.
      - Lengths set on the read path to 1.03 and 0.54 um. ``trim_step`` at
        ``ss`` with nominal devices: codes 1 to 4 at 4.37, 8.00, 12.54 and
        15.97 mV, so every step lies between 3.43 and 4.55 mV, and code 7 at
-       29.06 mV. Trimmed offsets on the extraction at ``ss``, 4 samples:
-       -5.51 to +2.35 mV. The 40-sample row runs in CI.
+       29.06 mV. Trimmed offsets on the extraction at ``ss``, 40 samples:
+       -8.48 to +4.06 mV, with the search biased by about 3 to 4 mV (note
+       "Trimmed offset over the limit on the extracted sense bank"). The
+       40-sample row runs on the schematic in CI.
    * - W2
      - The step grows more across corners than with equal units, and the
        ``trim_step`` window did not reach full scale at ``ff``.
@@ -445,7 +450,7 @@ in the sizing. The table lists each finding and what has been run since.
        ``ss`` and -2.84 to -0.96 mV at ``ff`` on the bank alone, against
        under 0.1 mV on the schematic ("Offset trim of the sense amplifier",
        section 4.2). The trim removes it, and the trimmed-offset row runs
-       on the extraction.
+       on the extraction outside CI.
    * - W4
      - A device deselected at the edge of a judged access starts with its
        source node at another level than a device off for many cycles.
@@ -461,7 +466,8 @@ in the sizing. The table lists each finding and what has been run since.
      - ``checkerboard`` at ``tt`` on the extraction at the first-guess
        lengths gave 4.007 pJ against 4 pJ, which led to the gating of WLEN
        into the predecoder (note "Read energy over budget on the extracted
-       sense bank"). The row runs on the extraction in CI.
+       sense bank"). With all fixes the extraction gave 3.968 pJ. The row
+       in CI runs on the schematic while the layout key is pending.
    * - W6
      - The trim and review documents still described seven units.
      - should fix

@@ -128,5 +128,8 @@ access at ``ss`` is 0.14 ns later. In a scratch deck at ``slow_n_cold``,
 wordline and SAE. That cause has not been checked at ``ss``. The extraction
 has not been simulated with the change.
 
-The ``checkerboard`` row at ``tt`` on the extraction then reads the figure
-given in the README, from the run named there.
+With every fix, ``signoff sim signoff/gamsram.toml checkerboard --corner tt
+--samples 0 -j 1`` on the extraction (commit 331e9f9 with the layout key)
+gave 3.968 pJ and no bit error. The macro's rows still simulate the bank's
+schematic, for the reason in note "Trimmed offset over the limit on the
+extracted sense bank".
