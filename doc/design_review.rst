@@ -449,8 +449,9 @@ in the sizing. The table lists each finding and what has been run since.
        taken as real. The C-only extraction shows -5.21 to -4.09 mV at
        ``ss`` and -2.84 to -0.96 mV at ``ff`` on the bank alone, against
        under 0.1 mV on the schematic ("Offset trim of the sense amplifier",
-       section 4.2). The trim removes it, and the trimmed-offset row runs
-       on the extraction outside CI.
+       section 4.2). On the extraction the 40-sample trimmed offset missed
+       its limit, for a cause not yet found (note "Trimmed offset over the
+       limit on the extracted sense bank").
    * - W4
      - A device deselected at the edge of a judged access starts with its
        source node at another level than a device off for many cycles.
