@@ -57,55 +57,59 @@ rising edge of CLK.
 
 ## 3. Results
 
-The table gives the figures of one whole `signoff run` of both
-configurations, made by `.ci/run` in a clean clone of commit ced81eb on this
-machine (8 cores, 1905 s of wall time and 227 min of CPU time for all of
-`.ci/run`). An earlier run of commit 57dd6fe gave the same figures. The
-macro's rows run on the schematic with estimated wire loads. The sense bank
-is drawn and its own row runs on its extraction, but the macro does not
-simulate that extraction yet, because the extracted bank still misses the
-read energy (4.31 pJ from `checkerboard` at `tt` on the extraction, run
-outside CI) and its trimmed offset has not been confirmed at the present
-time-step tolerance (`signoff/pending`). For `gamsram` the run ended with
-SIGNOFF OPEN, every failed item of it being listed in `signoff/pending`, and
-for `sense_bank` with SIGNOFF PASS.
+The sense bank is drawn and signs off on its own extraction
+(`signoff/sense_bank.toml`). The macro's rows simulate the schematics of all
+blocks with estimated wire loads, the sense bank's included, because on the
+extraction the 40-sample trimmed offset reached -8.48 mV against 8 mV
+(`doc/failure-extracted-trim-search.rst` and `signoff/pending`). The table
+gives each figure with the run that made it. The runs are single `signoff
+sim` runs of one bench at one corner on the design of this commit, except
+for the bitcell figures, which come from the whole `signoff run` that
+`.ci/run` made of commit ced81eb, because the bitcell and its figures have
+not changed since. The `.ci/run` of this commit runs every row at every
+corner again.
 
-| Figure                              | Limit        | Value           | Netlist    | Run                                        |
-|-------------------------------------|--------------|-----------------|------------|--------------------------------------------|
-| Checkerboard bit errors             | 0            | 0               | schematic  | checkerboard, tt, 1.8 V                    |
-| Read energy per access              | 4 pJ         | 3.68 pJ         | schematic  | checkerboard, tt, 1.8 V                    |
-| Pattern bit errors                  | 0            | 0               | schematic  | pattern, every corner, 1.5 and 1.95 V      |
-| Read access, clock edge to Q        | 8 ns         | 3.50 ns         | schematic  | pattern, ss, 1.5 V (worst corner)          |
-| Pattern at 1.4 V (stretch)          | 0            | 0               | schematic  | pattern, ss, 1.4 V                         |
-| Trimmed offset, every amplifier     | -8 to 8 mV   | -5.76 to 5.85 mV | schematic | trim, ss, 1.5 V, 40 samples, trtol=1       |
-| Untrimmed offset sigma, amplifier 0 |              | 4.42 mV         | schematic  | trim, ss, 1.5 V, 40 samples, trtol=1       |
-| Code shift-out errors               | 0            | 0               | schematic  | trim, ss, 1.5 V, with_shift=1              |
-| Read SNM, mean minus 3 sigma        | 60 mV        | 223 mV          | schematic  | bitcell, fast_n_hot, 1.5 V, 200 samples (worst corner) |
-| Write flips, both ways in 3 ns      | 2            | 2               | schematic  | bitcell, every corner, 1.5 V, 200 samples  |
-| Read split to 60 mV                 | 1.14 ns      | 0.098 ns        | schematic  | bitcell, slow_n_cold, 1.5 V, 200 samples   |
-| Wordline to SAE                     | 1.14 ns min  | 1.149 ns        | schematic  | pattern, slow_n_cold, 1.5 V                |
-| Wordline peak in trim mode          | 150 mV       | 2.95 mV         | schematic  | trim_mode, every corner (worst ff)         |
-| Trim-mode read-back and sign errors | 0            | 0 and 0         | schematic  | trim_mode, every corner                    |
-| Standby current (stretch)           | 3 uA         | 2.37 uA         | schematic  | standby, ff, 1.95 V                        |
-| Sense delay, SAE to Q               | 1.4 ns       | 0.44 to 1.22 ns | extracted  | sense, every corner (worst ss)             |
-| Sense bank area                     |              | 5995 um2        | drawn      | signoff/sense_bank.toml                    |
+| Figure                              | Limit        | Value            | Netlist    | Run                                        |
+|-------------------------------------|--------------|------------------|------------|--------------------------------------------|
+| Checkerboard bit errors             | 0            | 0                | schematic  | checkerboard, tt, 1.8 V                    |
+| Read energy per access              | 4 pJ         | 3.73 pJ          | schematic  | checkerboard, tt, 1.8 V                    |
+| Pattern bit errors                  | 0            | 0                | schematic  | pattern, ss and slow_n_cold, 1.5 V         |
+| Read access, clock edge to Q        | 8 ns         | 3.59 ns          | schematic  | pattern, ss, 1.5 V                         |
+| Trimmed offset, every amplifier     | -8 to 8 mV   | -6.04 to 6.06 mV | schematic  | trim, ss, 1.5 V, 40 samples, seed 1        |
+| Untrimmed offset sigma, amplifier 0 |              | 5.10 mV          | schematic  | trim, ss, 1.5 V, 40 samples, seed 1        |
+| Code shift-out errors               | 0            | 0                | schematic  | trim, ss, 1.5 V, with_shift=1              |
+| Read SNM, mean minus 3 sigma        | 60 mV        | 223 mV           | schematic  | bitcell, fast_n_hot, 1.5 V, 200 samples (CI of ced81eb) |
+| Write flips, both ways in 3 ns      | 2            | 2                | schematic  | bitcell, every corner, 1.5 V, 200 samples (CI of ced81eb) |
+| Read split to 60 mV                 | 1.14 ns      | 0.098 ns         | schematic  | bitcell, slow_n_cold, 1.5 V, 200 samples (CI of ced81eb) |
+| Wordline to SAE                     | 1.14 ns min  | 1.147 ns         | schematic  | pattern, slow_n_cold, 1.5 V                |
+| Wordline peak in trim mode          | 150 mV       | 2.94 mV          | schematic  | trim_mode, ff (worst corner in the CI of ced81eb) |
+| Trim-mode read-back and sign errors | 0            | 0 and 0          | schematic  | trim_mode, ff                              |
+| Trim direction, full-scale code     | 1 mV min     | 9.38 mV          | schematic  | trim_direction, ss (other corners in CI)   |
+| Standby current (stretch)           | 3 uA         | 1.64 uA          | schematic  | standby, ff, 1.95 V                        |
+| Sense delay, SAE to Q               | 1.4 ns       | 0.40 to 1.06 ns  | extracted  | sense, every corner (worst ss), signoff/sense_bank.toml |
+| Sense bank area                     |              | 2788 um2         | drawn      | signoff/sense_bank.toml                    |
 
-The read split row and the `wl_to_sae`, `trim_shift` and `trim_mode_*` rows
-are the project's own. The trimmed-offset figures of earlier runs were made
-at a time-step tolerance that lost amplifier decisions and are withdrawn
-(`doc/failure-trim-mode-steps.rst`). `doc/simulation-cost.rst` gives the CPU
-time and memory of every run, and `doc/crossings.rst` the blocks at supply
-and temperature crossings.
+On the extraction, single runs gave a read energy of 3.968 pJ, a read
+access of 3.76 ns at `ss`, a wordline-to-SAE delay of 1.192 ns at
+`slow_n_cold` and a standby current of 1.64 uA at `ff`
+(`doc/failure-extracted-trim-search.rst`), and the trim-mode wordline peak
+was 2.87 mV at `ff`. The read split row and the `wl_to_sae`, `trim_shift`,
+`trim_direction` and `trim_mode_*` rows are the project's own.
+`doc/simulation-cost.rst` gives the CPU time and memory of every run,
+`doc/crossings.rst` the blocks at supply and temperature crossings, and
+`doc/design_review.rst` the review findings with their runs.
 
-The drawn sense bank is shown below (`make layout-png`). It is 167.20 x
-35.57 um, 5995 um2, with 705 fF of extracted wiring.
+The drawn sense bank is shown below (`make layout-png`). It is 84.00 x
+32.91 um, 2788 um2, with 432 fF of extracted wiring. Each amplifier carries
+one always-on trim device a weight, with the weight set by channel length
+(`doc/trim-scheme.rst`).
 
 ![sense bank layout](doc/sense_bank_layout.png)
 
-The model, the trim logic's bench, reset test and flow, the planted fault of
-the trim sign, the datasheet and the new trim unit (on branch `trim-unit`)
-are not built or not merged yet. They stand in `signoff/pending`, with their
-reasons.
+The macro's simulation of the drawn bank, the model, the trim logic's
+bench, reset test and flow, their two planted faults and the datasheet are
+not done yet, and the CI's CPU time is over its budget. They stand in
+`signoff/pending`, with their reasons.
 
 No feedback amplifier or self-biased block exists in the macro, so no
 stability or start-up figure applies.
