@@ -119,6 +119,12 @@ errors.
      - not run
      - 2.96 mV
 
+The "before" wordline-to-SAE delay of 1.135 ns missed the 1.14 ns of the
+``wl_to_sae`` row. Commit c07b48d had dropped the 8 fF SAE wire estimate from
+the macro netlist for the extraction, so SAE fired earlier on the schematic.
+The estimate is back in the netlist since the macro runs the schematic
+again, and the row reads 1.147 ns with the gated enable.
+
 The precharge, array and mux energies moved by less than 0.01 pJ. The
 saving in ``timing_control`` and ``row_decoder`` together is 0.017 pJ,
 because the enable gates need wide series PMOS to raise the gated line in

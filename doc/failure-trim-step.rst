@@ -155,6 +155,16 @@ Seven units, 0.42/1.6      4.07         1.61         0.89 to 0.90
 One device a weight        3.68         1.28         0.83 to 0.85
 =========================  ===========  ===========  =================
 
+The first lengths (0.7 and 0.3 um) came from a DC check of each device
+with its switch, which gave current ratios of about 1.8 and 3.8. On the read
+path the weights at ``ss`` were 1 : 2.3 : 5.0 (independent review, design
+review section 6, W1), so code steps reached 7.85 mV and the residual after
+the search could exceed the limit. The step ratio on the read path lies 25
+to 31 % above the DC current ratio, probably because the long weight-1
+channel is slow to carry its current, and the cause was not traced
+further. The lengths were therefore set on the read path with
+``trim_step``.
+
 The price is the ratio of the weights. The step of a shorter device grows
 faster towards ``ff`` than that of the 1.6 um weight 1, so the ratios of
 weights 2 and 4 are 1.84 and 3.68 at ``ss`` and 2.26 and 4.57 at ``ff``, in
