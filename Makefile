@@ -7,6 +7,12 @@ CORNER  ?= tt
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
+# Simulations share memory bandwidth, so each costs more CPU the more run at
+# once. Four at once on eight cores cost 1.25 times the CPU of one alone, and
+# eight at once 1.83 times (doc/simulation-cost.rst), so sign-off takes at
+# most four cores.
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
+
 # klayout.db is not in every Python, so the layout uses PYTHON_EXE
 PYTHON_EXE ?= python3
 
@@ -72,7 +78,7 @@ unit:
 signoff:
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 pending:

@@ -9,8 +9,8 @@ gamsram trim search and sense-amplifier offset
 * Parameters
 * ============================================================================
 * tstep falls after PRE_B and EQB release (0.7 ns at ss) and well before SAE
-* (2.7 ns). tback lies in the precharge phase. ccpl gives about 190 mV of
-* split for the 2 V step of a forced read. search_mv adds a fixed split to
+* (2.7 ns). tback lies in the precharge phase. ccpl gives about 88 mV of
+* split for each volt of step at ss. search_mv adds a fixed split to
 * every search read. with_step = 1 adds a pass at one unit beyond the
 * searched code, which prints the trim step. with_shift = 1 shifts the
 * code out after the search and compares it with TRIM. The shift takes a
@@ -61,9 +61,6 @@ XTIMING clk cen vdd tm a0 a1 a2 a3 a4 a5 0 0 0 0
 * WLENB load, the four enable gates of the high predecoder (13.5 fF of
 * switched charge at tt) and their 6 fF wire
 CWLENB  wlenb   0       20f
-
-* SAE wire to the four amplifiers
-CSAE    sae     0       8f
 
 * ============================================================================
 * Column groups
@@ -279,13 +276,13 @@ set noaskquit
 * at one unit further.
 
 let half      = vlevel / 2
-let force     = 2
 let pause     = 11e-9
-let ratio     = vector(4) * 0 + 0.095
+let ratio     = vector(4) * 0 + 0.088
 let weight    = 2 ^ vector(4)
 let searched  = vector(4) * 0
 let stepped   = vector(4) * 0
 let toggle    = vector(12) * 0
+let toggle_pin = vector(12) * 0
 let level     = vector(4) * 0
 let asked     = vector(4) * 0
 let measured  = vector(4) * 0
@@ -425,6 +422,10 @@ while pass le last_pass
     let limit = 0.04
     let steps = 7
   end
+  if pass eq 1
+    let limit = 0.012
+    let steps = 5
+  end
   let low        = vector(4) * 0 - limit
   let high       = vector(4) * 0 + limit
   let split_low  = low
@@ -432,21 +433,12 @@ while pass le last_pass
   let zeros = vector(4) * 0
   let ones  = vector(4) * 0
 
-* Phase 0 first forces Q to 0 and then to 1, which calibrates the coupling.
-* Every later read is one bisection step of every amplifier, whatever Q the
-* read before it left.
-  let forced_reads = 0
-  if pass eq 0
-    let forced_reads = 2
-  end
+* Every read is one bisection step of every amplifier, whatever Q the read
+* before it left.
   let reads = 0
-  while reads lt forced_reads + steps
-    if reads lt forced_reads
-      let level = vector(4) * 0 - force + 2 * force * reads
-    else
-      let asked = (low + high) / 2
-      let level = asked / ratio
-    end
+  while reads lt steps
+    let asked = (low + high) / 2
+    let level = asked / ratio
     let i = 0
     while i lt 4
       let a = level[i]
@@ -485,34 +477,29 @@ while pass le last_pass
     let qread[2] = r2 gt half
     let qread[3] = r3 gt half
 
-    if reads lt forced_reads
-      if vecmax(qread) ne reads
-        echo "Error: a forced read did not set Q"
-      end
-      if vecmin(qread) ne reads
-        echo "Error: a forced read did not set Q"
-      end
-    end
+* The first read of phase 0 has no step and the second a step of half the
+* range, so their difference calibrates the coupling, and the second read's
+* asked split is corrected to it. The first guess only sets that step.
     if (pass eq 0) & (reads eq 1)
-      let ratio = (measured - previous_split) / (2 * force)
+      let ratio = (measured - previous_split) / (level - previous_level)
+      let asked = ratio * level
     end
     let previous_split = measured
+    let previous_level = level
 
 * the bracket of each amplifier, on the asked splits and the measured ones
-    if reads ge forced_reads
-      let i = 0
-      while i lt 4
-        if qread[i] gt 0
-          let high[i] = asked[i]
-          let split_high[i] = measured[i]
-          let ones[i] = ones[i] + 1
-        else
-          let low[i] = asked[i]
-          let split_low[i] = measured[i]
-          let zeros[i] = zeros[i] + 1
-        end
-        let i = i + 1
+    let i = 0
+    while i lt 4
+      if qread[i] gt 0
+        let high[i] = asked[i]
+        let split_high[i] = measured[i]
+        let ones[i] = ones[i] + 1
+      else
+        let low[i] = asked[i]
+        let split_low[i] = measured[i]
+        let zeros[i] = zeros[i] + 1
       end
+      let i = i + 1
     end
     let reads = reads + 1
   end
@@ -521,9 +508,15 @@ while pass le last_pass
   if (vecmin(ones) eq 0) | (vecmin(zeros) eq 0)
     echo "Error: a bisection did not bracket a toggle within $&limit V"
   end
+* The toggle split is taken on the asked split, which the bitlines would
+* carry with no amplifier on them. The split at the amplifier's pins also
+* holds what the bank itself leaves on its inputs before SAE, 1 to 4 mV on
+* the extraction, which a data read and a search read see alike and which
+* the search therefore trims out. The pin figure is printed beside it.
   let i = 0
   while i lt 4
-    let toggle[4 * pass + i] = (split_low[i] + split_high[i]) / 2
+    let toggle[4 * pass + i] = (low[i] + high[i]) / 2
+    let toggle_pin[4 * pass + i] = (split_low[i] + split_high[i]) / 2
     let i = i + 1
   end
 
@@ -549,11 +542,15 @@ while i lt 4
   let units     = magnitude * (2 * sign_bit - 1)
   let zero_code = 1000 * toggle[i]
   let trimmed   = 1000 * toggle[4 + i]
+  let zero_pin  = 1000 * toggle_pin[i]
+  let trimmed_pin = 1000 * toggle_pin[4 + i]
   let code     = searched[i]
   echo "code = $&code"
   echo "trim_units = $&units"
   echo "offset_mv = $&trimmed"
   echo "offset_zero_code_mv = $&zero_code"
+  echo "offset_pin_mv = $&trimmed_pin"
+  echo "offset_zero_code_pin_mv = $&zero_pin"
   if i eq 0
     echo "offset_untrimmed_mv = $&zero_code"
   end

@@ -22,7 +22,6 @@ VEQ     eq_in   0       PWL(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0 7n 0 7.1n {vdd} 
 VSE     se_in   0       PWL(0 0 2.8n 0 2.9n {vdd} 5n {vdd} 5.1n 0 8.8n 0 8.9n {vdd} 15n {vdd} 15.1n 0)
 XBEQ    eq_in   0 0 vdd vdd eqb sky130_fd_sc_hd__buf_2
 XBSE    se_in   0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
-CSAE    sae     0       8f
 
 * ============================================================================
 * Inputs through the bitline impedance

@@ -77,9 +77,6 @@ XTIMING clk cen vdd tm a0 a1 a2 a3 a4 a5 0 0 0 0
 * switched charge at tt) and their 6 fF wire
 CWLENB  wlenb   0       20f
 
-* SAE wire to the four amplifiers
-CSAE    sae     0       8f
-
 * ============================================================================
 * Column groups
 * ============================================================================

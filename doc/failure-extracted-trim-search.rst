@@ -27,30 +27,45 @@ mV, CI of commit ced81eb).
 2. Cause
 --------
 
-Not found. The search and the bisection run on the same read path, where
-no wordline rises, and TM changes nothing there but the WLENB load. What
-differs is the split: the search reads at zero split, and each bisection
-read steps a 4 fF capacitor on one bitline, after which the split is
-measured at SAE. Three facts point at the drawn input nodes, and none has
-been proven to be the cause:
+The bench measured the toggle split at the amplifier's pins, as SA minus
+SAB when SAE crosses half the supply, and the drawn bank itself leaves a
+split there before SAE. In the five search reads of the diagnostic run
+below, where no step is applied, SA lay 1.3 to 3.8 mV below SAB at SAE on
+the extraction, the same in every read of an amplifier to within 0.25 mV.
+Every bisection read carried the same deposit on top of its coupled step:
+the toggle split at the pins minus the asked split was -1.3 to -3.8 mV per
+amplifier, constant to 0.02 mV between code zero and the searched code.
 
-- On the extraction the ``trim_step`` bench's judged split sat about 4.5 mV
-  below the split the coupling step should give ("Offset trim of the sense
-  amplifier", section 4.1).
-- EQB couples more to SA than to SAB across the drawn equalizer (Sense bank
-  layout).
-- A code change at the judged edge moves the toggle split by at most
-  0.65 mV, too little to explain it (same note, section 4.1).
+A data read sees the deposit as well as a search read does, because both
+release EQB and raise SAE into the same bitlines. The search therefore
+trims the amplifier to balance at zero bitline split, which is what a read
+needs, and the bisection then reported the residual plus the deposit. The
+trimmed offsets at the pins were shifted by the deposit, and the widest
+of them reached -8.48 mV. The ``trim_step`` bench's judged split, 4.5 mV
+below the asked split on the extraction, is the same deposit.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml trim --corner ss --samples 4 --seed 1 -j 2
+
+This run used a scratch copy of ``benches/trim.sp`` that also measured the
+split at SAE in the search reads, on the sense bank's extraction.
 
 3. Fix
 ------
 
-Open. The macro's rows simulate the bank's schematic again, and
-``signoff/pending`` lists the layout key. The other rows met on the
-extraction in single runs: read energy 3.968 pJ (``checkerboard``, ``tt``),
-read access 3.76 ns (``pattern``, ``ss``, 1.5 V), wordline to SAE 1.192 ns
-(``pattern``, ``slow_n_cold``, 1.5 V), wordline peak 2.87 mV (``trim_mode``,
-``ff``) and standby 1.64 uA (``standby``, ``ff``). The next step is to
-measure the split at the amplifier's input at SAE with and without the
-coupling step on one extracted amplifier, and the EQB release kick on SA
-and SAB.
+The ``trim`` bench now takes the toggle split on the asked split, the split
+that the coupled step puts on the bitlines with no amplifier present, and
+prints the split at the pins beside it as ``offset_pin_mv``. The coupling
+is calibrated as the difference of two reads, so the deposit cancels out of
+it. The macro's rows simulate the bank's extraction again.
+
+On the same four samples, the asked-split figures were -3.38 to +3.38 mV
+after trim and the pin figures -6.44 to +1.07 mV, with the same codes. The
+residual after trim now lies between zero and one step on the side of the
+untrimmed offset, as a successive-approximation search that ends on its
+last decision leaves it.
+
+The deposit is systematic and uses 1.3 to 3.8 mV of the 29 mV of
+correction at ``ss``. Its source in the drawing (EQB, SAE or the output
+latch coupling into one input more than the other) was not traced.

@@ -15,7 +15,6 @@ MUX = 4
 # wire-load estimates (fF)
 BITLINE_FF = 10
 WORDLINE_FF = 7
-SAE_FF = 8
 AMP_INPUT_FF = 3
 # WLENB runs from the timing block to the four enable gates of the high
 # predecoder, about as far as a predecode line runs, so it takes that line's 6 fF
@@ -106,8 +105,8 @@ def top_netlist(probe=False):
     inputs = [f"sa{b} sab{b}" for b in range(BITS)]
     out.append(wrap(["xsense", *inputs, "sae eqb", *trim, *q, supply["sense"], "VSS sense_bank"]))
 
+    # SAE runs inside the drawn sense bank, whose extraction holds its wire
     out.append("\n* " + "=" * 76 + "\n* Wire estimates\n* " + "=" * 76)
-    out.append(f"csae    sae    VSS {SAE_FF}f")
     for b in range(BITS):
         out.append(f"csa{b}    sa{b}    VSS {AMP_INPUT_FF}f")
         out.append(f"csab{b}   sab{b}   VSS {AMP_INPUT_FF}f")

@@ -192,13 +192,13 @@ def output_latch_conditions(word):
     # A NOR latch with both inputs low has a symmetric operating point, and
     # the solver found it at tt, 1.8 V: Q at mid-rail drew 172 uA through
     # the Q drivers. Each latch is therefore started in the state of a read.
-    # The names are those of the schematic. The extracted bank is flat, where
-    # xa0.ql becomes xa0_ql.
+    # The names are those of the extracted bank, which is flat (xa0.ql of the
+    # schematic becomes xa0_ql).
     text = []
     for bit in range(4):
         one = (word >> bit) & 1
-        text.append(f".ic v(xdut.xsense.xa{bit}.ql)={'{vdd}' if one else '0'} "
-                    f"v(xdut.xsense.xa{bit}.qb)={'0' if one else '{vdd}'}")
+        text.append(f".ic v(xdut.xsense.xa{bit}_ql)={'{vdd}' if one else '0'} "
+                    f"v(xdut.xsense.xa{bit}_qb)={'0' if one else '{vdd}'}")
     return "\n".join(text) + "\n"
 
 
