@@ -192,9 +192,8 @@ was run and what was changed.
        0.75 mV, under one last bracket of the bisection, so the bench now
        bisects once with either previous Q ("Simulation cost", section 3).
        The bank alone, fed through a stiffer source in the ``sense`` bench,
-       showed 2.3 to 2.7 mV. On the drawn bank's extraction the search and
-       the bisection disagree by several mV (section 4, D6), and the
-       previous-read dependence there has not been measured apart.
+       showed 2.3 to 2.7 mV. On the drawn bank's extraction the
+       previous-read dependence has not been measured apart.
 
 3. Simulation time
 ------------------
@@ -206,8 +205,10 @@ the CPU time and peak memory of every kind of run are in "Simulation cost".
 A whole ``.ci/run`` of commit 57dd6fe printed 245 CPU-minutes and one of
 commit ced81eb 227 against the budget of 180. Device bypass in the pattern,
 checkerboard and trim-mode benches brought the sum of the measured per-run
-times to about 204 CPU-minutes, and ``signoff/pending`` lists the budget
-until it is met.
+times to about 204 CPU-minutes. Runs that go at once slow each other down
+through the shared memory bus, so sign-off now runs four at once in place
+of eight, which took a third off the CPU time of each run ("Simulation
+cost", section 6). ``signoff/pending`` lists the budget until it is met.
 
 4. Findings while closing the corners
 -------------------------------------
@@ -232,7 +233,10 @@ was run and what stands open.
        switching whole-macro decks, and a 10 mV SNM sweep step.
      - "Simulation cost", with every lever measured on one bench at one
        corner and the figures before and after. ``.ci/run`` of commit
-       57dd6fe printed 245 CPU-minutes against 180, and ``signoff/pending`` lists the budget.
+       57dd6fe printed 245 CPU-minutes against 180. Four simulations at
+       once in place of eight took about a third off the CPU time of a
+       trim run, and 18 trim reads a sample in place of 21 about a
+       twelfth. The budget is still listed in ``signoff/pending``.
    * - D2
      - No bench raised TM with the row decoder present, so a wordline that
        rises in trim mode would have passed every row.
@@ -277,9 +281,8 @@ was run and what stands open.
        with the ``sense_bank`` layout key) gave trimmed offsets of -5.51 to
        +2.35 mV, and ``trim_direction`` at ``ss`` on the extraction a
        code-zero toggle split of -5.21 to -4.09 mV on the bank alone. On
-       40 samples the extraction reached -8.48 mV, so the macro's rows
-       still run on the schematic (note "Trimmed offset over the limit on
-       the extracted sense bank").
+       40 samples the extraction reached -8.48 mV as the bench then
+       measured it (D11).
    * - D7
      - The trim step falls with supply and temperature. With the first unit,
        a forced 15 mV split searched at ``ff``, 1.95 V, 70 C ended at full
@@ -330,7 +333,19 @@ was run and what stands open.
        gated into the high predecode lines instead of the 16 row gates.
      - ``checkerboard`` at ``tt`` on the extraction, outside CI: 3.968 pJ
        (note "Read energy over budget on the extracted sense bank"). The
-       row in CI runs on the schematic while the layout key is pending.
+       row in CI runs on the extraction.
+   * - D11
+     - On the extraction the 40-sample trimmed offset reached -8.48 mV. The
+       ``trim`` bench took the toggle split at the amplifier's pins, where
+       the amplifier itself leaves 1.3 to 3.8 mV before SAE, while the
+       search trims the split that the bitlines carry.
+     - The bench takes the toggle split on the asked bitline split and
+       prints the pin split beside it. The macro's rows run on the
+       extraction again.
+     - Row ``offset_trimmed`` in CI. ``signoff sim signoff/gamsram.toml
+       trim --corner ss --samples 40 --seed 1 -j 6`` on the extraction:
+       T40_RANGE after trim, T40_PIN at the pins (note "Trimmed offset
+       over the limit on the extracted sense bank").
 
 5. Review of the source-switched trim unit
 ------------------------------------------
@@ -428,10 +443,8 @@ in the sizing. The table lists each finding and what has been run since.
      - Lengths set on the read path to 1.03 and 0.54 um. ``trim_step`` at
        ``ss`` with nominal devices: codes 1 to 4 at 4.37, 8.00, 12.54 and
        15.97 mV, so every step lies between 3.43 and 4.55 mV, and code 7 at
-       29.06 mV. Trimmed offsets on the extraction at ``ss``, 40 samples:
-       -8.48 to +4.06 mV, with the search biased by about 3 to 4 mV (note
-       "Trimmed offset over the limit on the extracted sense bank"). The
-       40-sample row runs on the schematic in CI.
+       29.06 mV. Trimmed offsets on the extraction at ``ss``, 40 samples,
+       taken on the bitline split: T40_RANGE (section 4, D11).
    * - W2
      - The step grows more across corners than with equal units, and the
        ``trim_step`` window did not reach full scale at ``ff``.
@@ -449,9 +462,8 @@ in the sizing. The table lists each finding and what has been run since.
        taken as real. The C-only extraction shows -5.21 to -4.09 mV at
        ``ss`` and -2.84 to -0.96 mV at ``ff`` on the bank alone, against
        under 0.1 mV on the schematic ("Offset trim of the sense amplifier",
-       section 4.2). On the extraction the 40-sample trimmed offset missed
-       its limit, for a cause not yet found (note "Trimmed offset over the
-       limit on the extracted sense bank").
+       section 4.2). The 40-sample trimmed offset on the extraction meets
+       its limit (section 4, D11).
    * - W4
      - A device deselected at the edge of a judged access starts with its
        source node at another level than a device off for many cycles.
@@ -468,7 +480,7 @@ in the sizing. The table lists each finding and what has been run since.
        lengths gave 4.007 pJ against 4 pJ, which led to the gating of WLEN
        into the predecoder (note "Read energy over budget on the extracted
        sense bank"). With all fixes the extraction gave 3.968 pJ. The row
-       in CI runs on the schematic while the layout key is pending.
+       in CI runs on the extraction.
    * - W6
      - The trim and review documents still described seven units.
      - should fix

@@ -35,6 +35,10 @@ the extraction, the same in every read of an amplifier to within 0.25 mV.
 Every bisection read carried the same deposit on top of its coupled step:
 the toggle split at the pins minus the asked split was -1.3 to -3.8 mV per
 amplifier, constant to 0.02 mV between code zero and the searched code.
+On the sense bank's schematic (same command with ``--schematic``, two
+samples) the deposit was -1.0 to +1.3 mV and changed with the sample, so
+part of it comes from each amplifier's own mismatch and part, on the
+extraction, from the drawing.
 
 A data read sees the deposit as well as a search read does, because both
 release EQB and raise SAE into the same bitlines. The search therefore

@@ -87,6 +87,15 @@ Device bypass                     ``pattern``,            248 s     206 s     ye
 Device bypass                     ``checkerboard``,       660 s     471 s     yes
                                   ``tt``
 Device bypass                     ``trim_mode``, ``ss``   227 s     184 s     yes
+Coupling from the first two       ``trim``, ``ss``,       164 s     151 s     yes
+bisection reads in place of two   sample 10001,
+forced reads, and the trimmed     extracted, ngspice
+split bisected over 12 mV in 5    alone
+steps in place of 24 mV in 6
+Four simulations at once in       ``trim``, ``ss``,       245 to    182 to    yes
+place of eight, CPU of each run   sample 10001,           303 s     193 s
+                                  schematic, ngspice
+                                  alone
 ================================= ======================= ========= ========= ========
 
 KLU was taken on the whole-macro decks that switch (``pattern``,
@@ -254,6 +263,40 @@ code, close to the asked widths. With bypass they were 0.41 to 1.05 mV and
 0.52 to 1.12 mV, so the split at SAE strayed from the asked one by a few
 tenths of a millivolt.
 
+The trim bench's reads of section 2 (coupling from the first two
+bisection reads, and the trimmed split over 12 mV in 5 steps) were compared
+on the same four samples on the sense bank's extraction (``signoff sim
+signoff/gamsram.toml trim --corner ss --samples 4 --seed 1``). The earlier
+version is the bench with the two forced reads and 24 mV in 6 steps, with
+the toggle split taken on the asked split as in the present bench. The
+table gives the searched code and the toggle split at code zero and after
+trim.
+
+======== ===== ====== ====== ============ ============ ============ ============
+Sample   Amp   Code   Code   Zero,        Zero,        Trimmed,     Trimmed,
+               before after  before       after        before       after
+======== ===== ====== ====== ============ ============ ============ ============
+10001    0     0      0      +0.313 mV    +0.313 mV    +0.375 mV    +0.375 mV
+10001    1     1      1      +7.813 mV    +7.200 mV    +3.375 mV    +2.625 mV
+10001    2     1      1      +5.938 mV    +5.323 mV    +1.875 mV    +1.875 mV
+10001    3     1      1      +4.688 mV    +4.696 mV    +1.875 mV    +1.125 mV
+10002    0     0      0      +0.313 mV    +0.314 mV    +0.375 mV    +0.375 mV
+10002    1     8      8      -0.938 mV    -0.940 mV    -1.125 mV    -1.125 mV
+10002    2     0      0      +3.438 mV    +3.457 mV    +3.375 mV    +3.375 mV
+10002    3     9      9      -6.563 mV    -6.588 mV    -3.375 mV    -3.375 mV
+10003    0     1      1      +4.688 mV    +4.703 mV    +1.875 mV    +1.125 mV
+10003    1     10     10     -7.188 mV    -7.223 mV    -1.875 mV    -1.875 mV
+10003    2     9      9      -4.688 mV    -4.714 mV    -1.125 mV    -1.125 mV
+10003    3     1      1      +6.563 mV    +6.579 mV    +1.875 mV    +1.875 mV
+10004    0     0      0      +2.188 mV    +1.569 mV    +1.875 mV    +1.875 mV
+10004    1     0      0      +0.313 mV    +0.314 mV    +0.375 mV    +0.375 mV
+10004    2     8      8      -2.813 mV    -2.826 mV    -2.625 mV    -2.625 mV
+10004    3     8      8      -0.313 mV    -0.314 mV    -0.375 mV    -0.375 mV
+======== ===== ====== ====== ============ ============ ============ ============
+
+Every code was the same. The largest change was 0.75 mV after trim, one
+last bracket, and 0.62 mV at code zero, one last bracket of 0.625 mV.
+
 4. Time of the runs
 -------------------
 
@@ -343,3 +386,44 @@ took 179 at both. The steps of this bench are therefore already the ones of
 cannot save time here, because the tolerance outside such a window cannot
 be loosened. These runs were made with ngspice alone on the decks that
 ``signoff sim`` wrote, on commit 62f6221.
+
+6. Runs at once
+---------------
+
+A simulation of the macro or of the trim bench is bound by memory rather
+than by arithmetic. Each kit transistor carries its own model cards, so a
+trim-bench run holds 1.3 GB and walks most of it at every time point, and
+the 8 MB cache shared by the eight cores holds little of it. Runs that go
+at once therefore slow each other down, and each costs more CPU time. The
+table gives the CPU time of one ``trim`` run (sample 10001 at ``ss``, the
+sense bank's schematic, ngspice alone with one thread) with copies of
+itself going at once on the 8-core machine.
+
+=========== ============== ================= ====================
+Runs        CPU time of    Of which set-up   Of which transient
+at once     each run       (expansion)       analysis
+=========== ============== ================= ====================
+1           150 s          33 s              118 s
+4           182 to 193 s   38 to 43 s        146 to 157 s
+8           245 to 303 s   40 to 53 s        205 to 260 s
+=========== ============== ================= ====================
+
+Eight at once finished the eight runs in 310 s and four at once the four
+in 195 s, so going from four to eight saves a fifth of the wall time and
+costs half as much CPU again. ``make signoff`` therefore runs ``signoff
+run -j 4``, or with every core where there are fewer than four. A 2-core
+machine runs two at once, where each run costs little more than alone, so
+its wall time is about half of the CPU time that a 4-job run prints.
+
+The trim bench's change of section 2 took its 21 reads a sample to 18.
+On the same extracted sample, run alone and next to its earlier version,
+it took 151 s of CPU against 164 s (115 s of analysis against 128 s). The
+sense bank's extraction costs about a tenth more than its schematic in
+this bench (128 s of analysis against 118 s for the earlier version).
+
+The runs of this section were made on a machine that ran the same decks
+about 1.4 times slower than the one of sections 2 to 4: eight bitcell
+samples at ``ss`` (``signoff sim ... bitcell --corner ss --samples 8 --seed
+1 -j 1``) took 29.2 s of CPU against 21.0 s there. The CPU time that a
+``.ci/run`` prints therefore depends on the machine, and the figures of
+section 4 are not comparable with it one to one.

@@ -413,8 +413,8 @@ Every correction is negative, so the row fails at every corner.
 The figures of this section come from the drawn bank as ``signoff``
 extracts it from ``build/gds/sense_bank.gds``. The runs used a working copy
 of ``signoff/gamsram.toml`` with a ``[[cell]]`` entry for ``sense_bank``
-(that layout, with ``parasitics = "c"`` unless stated), which is not part of
-the committed configuration. Every run used seed 1 and no samples, and
+(that layout, with ``parasitics = "c"`` unless stated), which the committed
+configuration did not hold then and holds now. Every run used seed 1 and no samples, and
 ``ss`` is 1.5 V, 0 C.
 
 4.1 Source node history

@@ -58,46 +58,45 @@ rising edge of CLK.
 ## 3. Results
 
 The sense bank is drawn and signs off on its own extraction
-(`signoff/sense_bank.toml`). The macro's rows simulate the schematics of all
-blocks with estimated wire loads, the sense bank's included, because on the
-extraction the 40-sample trimmed offset reached -8.48 mV against 8 mV
-(`doc/failure-extracted-trim-search.rst` and `signoff/pending`). The table
-gives each figure with the run that made it. The runs are single `signoff
-sim` runs of one bench at one corner on the design of this commit, except
-for the bitcell figures, which come from the whole `signoff run` that
-`.ci/run` made of commit ced81eb, because the bitcell and its figures have
-not changed since. The `.ci/run` of this commit runs every row at every
-corner again.
+(`signoff/sense_bank.toml`), and every row of the macro simulates that
+extraction, with the other blocks on their schematics and estimated wire
+loads. The table gives each figure with the run that made it. The runs are
+single `signoff sim` runs of one bench at one corner on the design of this
+commit, except for the bitcell figures, which come from the whole `signoff
+run` that `.ci/run` made of commit ced81eb, because the bitcell and its
+figures have not changed since. The `.ci/run` of this commit runs every row
+at every corner again.
 
 | Figure                              | Limit        | Value            | Netlist    | Run                                        |
 |-------------------------------------|--------------|------------------|------------|--------------------------------------------|
-| Checkerboard bit errors             | 0            | 0                | schematic  | checkerboard, tt, 1.8 V                    |
-| Read energy per access              | 4 pJ         | 3.73 pJ          | schematic  | checkerboard, tt, 1.8 V                    |
-| Pattern bit errors                  | 0            | 0                | schematic  | pattern, ss and slow_n_cold, 1.5 V         |
-| Read access, clock edge to Q        | 8 ns         | 3.59 ns          | schematic  | pattern, ss, 1.5 V                         |
-| Trimmed offset, every amplifier     | -8 to 8 mV   | -6.04 to 6.06 mV | schematic  | trim, ss, 1.5 V, 40 samples, seed 1        |
-| Untrimmed offset sigma, amplifier 0 |              | 5.10 mV          | schematic  | trim, ss, 1.5 V, 40 samples, seed 1        |
-| Code shift-out errors               | 0            | 0                | schematic  | trim, ss, 1.5 V, with_shift=1              |
+| Checkerboard bit errors             | 0            | CB_ERR           | extracted  | checkerboard, tt, 1.8 V                    |
+| Read energy per access              | 4 pJ         | CB_PJ            | extracted  | checkerboard, tt, 1.8 V                    |
+| Pattern bit errors                  | 0            | 0                | extracted  | pattern, ss and slow_n_cold, 1.5 V         |
+| Read access, clock edge to Q        | 8 ns         | PAT_ACC          | extracted  | pattern, ss, 1.5 V                         |
+| Trimmed offset, every amplifier     | -8 to 8 mV   | T40_RANGE        | extracted  | trim, ss, 1.5 V, 40 samples, seed 1        |
+| Untrimmed offset sigma, amplifier 0 |              | T40_SIGMA        | extracted  | trim, ss, 1.5 V, 40 samples, seed 1        |
+| Code shift-out errors               | 0            | 0                | extracted  | trim, ss, 1.5 V, with_shift=1              |
 | Read SNM, mean minus 3 sigma        | 60 mV        | 223 mV           | schematic  | bitcell, fast_n_hot, 1.5 V, 200 samples (CI of ced81eb) |
 | Write flips, both ways in 3 ns      | 2            | 2                | schematic  | bitcell, every corner, 1.5 V, 200 samples (CI of ced81eb) |
 | Read split to 60 mV                 | 1.14 ns      | 0.098 ns         | schematic  | bitcell, slow_n_cold, 1.5 V, 200 samples (CI of ced81eb) |
-| Wordline to SAE                     | 1.14 ns min  | 1.147 ns         | schematic  | pattern, slow_n_cold, 1.5 V                |
-| Wordline peak in trim mode          | 150 mV       | 2.94 mV          | schematic  | trim_mode, ff (worst corner in the CI of ced81eb) |
-| Trim-mode read-back and sign errors | 0            | 0 and 0          | schematic  | trim_mode, ff                              |
-| Trim direction, full-scale code     | 1 mV min     | 9.38 mV          | schematic  | trim_direction, ss (other corners in CI)   |
-| Standby current (stretch)           | 3 uA         | 1.64 uA          | schematic  | standby, ff, 1.95 V                        |
+| Wordline to SAE                     | 1.14 ns min  | PAT_WL           | extracted  | pattern, slow_n_cold, 1.5 V                |
+| Wordline peak in trim mode          | 150 mV       | TM_PEAK          | extracted  | trim_mode, ff                              |
+| Trim-mode read-back and sign errors | 0            | TM_ERR           | extracted  | trim_mode, ff                              |
+| Trim direction, full-scale code     | 1 mV min     | 10.9 mV          | extracted  | trim_direction, ss (other corners in CI)   |
+| Standby current (stretch)           | 3 uA         | SB_UA            | extracted  | standby, ff, 1.95 V                        |
 | Sense delay, SAE to Q               | 1.4 ns       | 0.40 to 1.06 ns  | extracted  | sense, every corner (worst ss), signoff/sense_bank.toml |
 | Sense bank area                     |              | 2788 um2         | drawn      | signoff/sense_bank.toml                    |
 
-On the extraction, single runs gave a read energy of 3.968 pJ, a read
-access of 3.76 ns at `ss`, a wordline-to-SAE delay of 1.192 ns at
-`slow_n_cold` and a standby current of 1.64 uA at `ff`
-(`doc/failure-extracted-trim-search.rst`), and the trim-mode wordline peak
-was 2.87 mV at `ff`. The read split row and the `wl_to_sae`, `trim_shift`,
-`trim_direction` and `trim_mode_*` rows are the project's own.
-`doc/simulation-cost.rst` gives the CPU time and memory of every run,
-`doc/crossings.rst` the blocks at supply and temperature crossings, and
-`doc/design_review.rst` the review findings with their runs.
+The trimmed offset is the toggle split of the bitlines, the split that the
+cells must put on them for Q to change. The split at the amplifier's pins
+when SAE rises is printed beside it (`offset_pin_mv`, T40_PIN over the same
+40 samples), and differs from it by what the amplifier itself deposits on
+its inputs, which a read sees as well
+(`doc/failure-extracted-trim-search.rst`). The read split row and the
+`wl_to_sae`, `trim_shift`, `trim_direction` and `trim_mode_*` rows are the
+project's own. `doc/simulation-cost.rst` gives the CPU time and memory of
+every run, `doc/crossings.rst` the blocks at supply and temperature
+crossings, and `doc/design_review.rst` the review findings with their runs.
 
 The drawn sense bank is shown below (`make layout-png`). It is 84.00 x
 32.91 um, 2788 um2, with 432 fF of extracted wiring. Each amplifier carries
@@ -106,10 +105,9 @@ one always-on trim device a weight, with the weight set by channel length
 
 ![sense bank layout](doc/sense_bank_layout.png)
 
-The macro's simulation of the drawn bank, the model, the trim logic's
-bench, reset test and flow, their two planted faults and the datasheet are
-not done yet, and the CI's CPU time is over its budget. They stand in
-`signoff/pending`, with their reasons.
+The model, the trim logic's bench, reset test and flow, their two planted
+faults and the datasheet are not done yet, and the CI's CPU time is over
+its budget. They stand in `signoff/pending`, with their reasons.
 
 No feedback amplifier or self-biased block exists in the macro, so no
 stability or start-up figure applies.
@@ -143,7 +141,11 @@ make test
 ```
 
 `make BENCH CORNER=NAME` runs any other bench at one corner, and `.ci/run`
-installs what CI needs and runs `make test`.
+installs what CI needs and runs `make test`. Sign-off runs four
+simulations at once (`JOBS=4`), or as many as there are cores where there
+are fewer, because runs that share the memory bus cost more CPU time each
+(`doc/simulation-cost.rst`, section 6). `.ci/run` prints its wall and CPU
+time at its end.
 
 ## 5. Files
 
