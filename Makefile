@@ -16,7 +16,7 @@ STIMULUS := $(addprefix benches/stimulus/,pattern.spice pattern.expect checkerbo
               standby_save.spice array_zero_ic.spice)
 
 .PHONY: all netlists stimulus cosim layout layout-png test unit signoff pending clean \
-        bitcell trim pattern checkerboard standby energy trim_direction inverter trim_mode
+        bitcell trim pattern checkerboard standby energy trim_direction inverter trim_mode logic
 
 all: netlists stimulus cosim layout
 
@@ -59,6 +59,10 @@ layout-png: build/gds/sense_bank.gds
 
 bitcell trim pattern checkerboard standby energy trim_direction inverter trim_mode: all
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --out build/sim/$@
+
+# The trim logic bench runs in Icarus and needs nothing built.
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/sim/logic
 
 # ============================================================================
 # Tests
