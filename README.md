@@ -163,4 +163,4 @@ The project is laid out as below.
 | `signoff/`              | sign-off configuration, the locked limits and the pending list |
 | `tests/`                | unit tests, the trim logic benches (`tests/logic/`), planted faults |
 | `doc/`                  | design review table, layout, cost and crossing notes, notes on design failures |
-| `scripts/`              | netlist and stimulus generators, the sense-bank layout script |
+| `scripts/`              | netlist and stimulus generators, the sense-bank layout script, the logic bench script |
