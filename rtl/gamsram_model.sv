@@ -39,7 +39,6 @@ module gamsram_model #(
 
     logic [3:0] memory [0:63];
     real        access_ns;
-    real        split_at_sae_mv;
 
     // ========================================================================
     // Equations
@@ -108,11 +107,11 @@ module gamsram_model #(
         for (int i = 0; i < 4; i++) begin
             code = TRIM[4*i +: 4];
 
-            // no wordline in trim mode, so the split is zero
             if ($isunknown(code) || (!trim_mode && $isunknown(word[i]))) begin
                 input_mv = 0.0;
                 Q[i] <= #(sense_ns(input_mv) + OUTPUT_NS) 1'bx;
             end else begin
+                // no wordline in trim mode, so the split is zero
                 input_mv = (trim_mode ? 0.0 : split_mv(word[i])) - toggle_mv(i, code);
                 Q[i] <= #(sense_ns(input_mv) + OUTPUT_NS) (input_mv > 0.0);
             end
@@ -122,8 +121,7 @@ module gamsram_model #(
                 latest_ns = delay_ns;
         end
 
-        split_at_sae_mv = trim_mode ? 0.0 : split_mv(1'b1);
-        access_ns       = latest_ns;
+        access_ns = latest_ns;
     endtask
 
     // ========================================================================
@@ -131,7 +129,8 @@ module gamsram_model #(
     // ========================================================================
 
     always @(posedge CLK) begin
-        // Icarus 13 calls every concatenation unknown, so each input is tested alone
+        // Icarus 13 gives 1 from $isunknown of a concatenation of known bits,
+        // so each input is tested alone.
         if ($isunknown(CEN) || $isunknown(WEN) || $isunknown(TM) || (CEN === 1'b0 && $isunknown(A)))
             Q <= 4'bx;
         else if (CEN === 1'b0 && (TM || WEN))

@@ -39,8 +39,8 @@ module trim_reset_tb;
         #8 clock = 1'b0;
     end
 
-    // Each output bit is tested on its own, because Icarus 13 calls every
-    // concatenation unknown in $isunknown.
+    // Each output bit is tested on its own, because Icarus 13 gives 1 from
+    // $isunknown of a concatenation of known bits.
     task automatic sample();
         logic [19:0] outputs;
         outputs = {tm, trim, done, shift, serial_out};
