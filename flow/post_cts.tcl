@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# post_cts.tcl    port budgets on the built tree, then timing repair
+# ----------------------------------------------------------------------------
+
+# The flow has dropped SDC_FILE by this stage, so the path comes in under
+# a name of its own.
+set ::clock_tree_built 1
+read_sdc $::env(TRIM_FLOW_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
