@@ -27,8 +27,9 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # ============================================================================
 # Floorplan and repair
 # ============================================================================
-# The die is fixed rather than set by utilisation, because the power grid's
-# met4 and met5 straps are 27 um apart and the 43 pins need an edge to sit on.
+# The die is fixed, not set by utilisation, so that it spans at least two of
+# the power grid's met4 and met5 straps (27 um apart) and has room for the
+# 43 pins on its edge.
 export DIE_AREA  = 0 0 80 80
 export CORE_AREA = 5.52 5.44 74.52 74.8
 
