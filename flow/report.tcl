@@ -5,8 +5,7 @@
 # One Liberty per session, so no corner's clock latency leaks into another.
 read_liberty $::env(FLOW_LIBERTY)
 read_db      $::env(FLOW_RESULTS)/6_final.odb
-
-read_spef $::env(FLOW_RESULTS)/6_final.spef
+read_spef    $::env(FLOW_RESULTS)/6_final.spef
 
 # The stock flow's global route stage rewrites the clock without its
 # waveform, so the committed SDC is read here, not 6_final.sdc. Its port
@@ -15,11 +14,15 @@ set ::clock_tree_built 1
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
+# The SDC needs the parasitics to find the mean arrival, and its output
+# loads are timed wrongly until the SPEF is read again after them.
+read_spef $::env(FLOW_RESULTS)/6_final.spef
+
 # ============================================================================
 # Checks
 # ============================================================================
-set unclocked [sta::endpoint_count]
-if {$unclocked == 0} {
+set endpoints [sta::endpoint_count]
+if {$endpoints == 0} {
     puts stderr "report: no timed endpoint"
     exit 1
 }
