@@ -71,7 +71,8 @@ path.
 
 The results below come from
 ``signoff sim signoff/gamsram.toml flow --corner tt -j 1 --out /tmp/flow/sim``
-on commit f9a291d, the commit that added the flow. The slacks are with
+on commit 92a522b. The same command on the two commits before it printed
+the same three figures. The slacks are with
 extracted parasitics of the routed block (``6_final.spef``, one typical RC
 set for both corners).
 
@@ -108,7 +109,7 @@ The run of section 3 took the CPU time below, measured with
 ================ ============ ============
 Run              CPU time     Wall time
 ================ ============ ============
-``flow`` bench   266 s        267 s
+``flow`` bench   287 s        287 s
 ================ ============ ============
 
 About 80 s of it is the detailed router's pin access, which the global
