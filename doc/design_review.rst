@@ -344,7 +344,7 @@ was run and what stands open.
        extraction again.
      - Row ``offset_trimmed`` in CI. ``signoff sim signoff/gamsram.toml
        trim --corner ss --samples 40 --seed 1 -j 6`` on the extraction:
-       T40_RANGE after trim, T40_PIN at the pins (note "Trimmed offset
+       -4.88 to +5.63 mV after trim, -8.41 to +4.09 mV at the pins (note "Trimmed offset
        over the limit on the extracted sense bank").
 
 5. Review of the source-switched trim unit
@@ -444,7 +444,7 @@ in the sizing. The table lists each finding and what has been run since.
        ``ss`` with nominal devices: codes 1 to 4 at 4.37, 8.00, 12.54 and
        15.97 mV, so every step lies between 3.43 and 4.55 mV, and code 7 at
        29.06 mV. Trimmed offsets on the extraction at ``ss``, 40 samples,
-       taken on the bitline split: T40_RANGE (section 4, D11).
+       taken on the bitline split: -4.88 to +5.63 mV (section 4, D11).
    * - W2
      - The step grows more across corners than with equal units, and the
        ``trim_step`` window did not reach full scale at ``ff``.

@@ -65,7 +65,11 @@ is calibrated as the difference of two reads, so the deposit cancels out of
 it. The macro's rows simulate the bank's extraction again.
 
 On the same four samples, the asked-split figures were -3.38 to +3.38 mV
-after trim and the pin figures -6.44 to +1.07 mV, with the same codes. The
+after trim and the pin figures -6.44 to +1.07 mV, with the same codes. On
+40 samples (``signoff sim signoff/gamsram.toml trim --corner ss --samples 40
+--seed 1 -j 6`` on commit 06a88aa) the trimmed offsets were -4.88 to +5.63
+mV on the bitline split, against the limit of 8 mV, and -8.41 to +4.09 mV at
+the pins. The untrimmed sigma of amplifier 0 was 4.49 mV. The
 residual after trim now lies between zero and one step on the side of the
 untrimmed offset, as a successive-approximation search that ends on its
 last decision leaves it.

@@ -427,3 +427,7 @@ samples at ``ss`` (``signoff sim ... bitcell --corner ss --samples 8 --seed
 1 -j 1``) took 29.2 s of CPU against 21.0 s there. The CPU time that a
 ``.ci/run`` prints therefore depends on the machine, and the figures of
 section 4 are not comparable with it one to one.
+
+The trim controller's OpenROAD flow (``flow`` bench) adds one run of 287 s
+of CPU to every CI ("Trim controller flow"), and the logic bench in Icarus
+well under a second (``logic`` bench, "Trim logic bench").

@@ -69,17 +69,17 @@ at every corner again.
 
 | Figure                              | Limit        | Value            | Netlist    | Run                                        |
 |-------------------------------------|--------------|------------------|------------|--------------------------------------------|
-| Checkerboard bit errors             | 0            | CB_ERR           | extracted  | checkerboard, tt, 1.8 V                    |
-| Read energy per access              | 4 pJ         | CB_PJ            | extracted  | checkerboard, tt, 1.8 V                    |
+| Checkerboard bit errors             | 0            | 0                | extracted  | checkerboard, tt, 1.8 V                    |
+| Read energy per access              | 4 pJ         | 3.968 pJ         | extracted  | checkerboard, tt, 1.8 V                    |
 | Pattern bit errors                  | 0            | 0                | extracted  | pattern, ss and slow_n_cold, 1.5 V         |
-| Read access, clock edge to Q        | 8 ns         | PAT_ACC          | extracted  | pattern, ss, 1.5 V                         |
-| Trimmed offset, every amplifier     | -8 to 8 mV   | T40_RANGE        | extracted  | trim, ss, 1.5 V, 40 samples, seed 1        |
-| Untrimmed offset sigma, amplifier 0 |              | T40_SIGMA        | extracted  | trim, ss, 1.5 V, 40 samples, seed 1        |
+| Read access, clock edge to Q        | 8 ns         | 3.76 ns          | extracted  | pattern, ss, 1.5 V                         |
+| Trimmed offset, every amplifier     | -8 to 8 mV   | -4.88 to 5.63 mV | extracted  | trim, ss, 1.5 V, 40 samples, seed 1        |
+| Untrimmed offset sigma, amplifier 0 |              | 4.49 mV          | extracted  | trim, ss, 1.5 V, 40 samples, seed 1        |
 | Code shift-out errors               | 0            | 0                | extracted  | trim, ss, 1.5 V, with_shift=1              |
 | Read SNM, mean minus 3 sigma        | 60 mV        | 223 mV           | schematic  | bitcell, fast_n_hot, 1.5 V, 200 samples (CI of ced81eb) |
 | Write flips, both ways in 3 ns      | 2            | 2                | schematic  | bitcell, every corner, 1.5 V, 200 samples (CI of ced81eb) |
 | Read split to 60 mV                 | 1.14 ns      | 0.098 ns         | schematic  | bitcell, slow_n_cold, 1.5 V, 200 samples (CI of ced81eb) |
-| Wordline to SAE                     | 1.14 ns min  | PAT_WL           | extracted  | pattern, slow_n_cold, 1.5 V                |
+| Wordline to SAE                     | 1.14 ns min  | 1.192 ns         | extracted  | pattern, slow_n_cold, 1.5 V                |
 | Wordline peak in trim mode          | 150 mV       | TM_PEAK          | extracted  | trim_mode, ff                              |
 | Trim-mode read-back and sign errors | 0            | TM_ERR           | extracted  | trim_mode, ff                              |
 | Trim direction, full-scale code     | 1 mV min     | 10.9 mV          | extracted  | trim_direction, ss (other corners in CI)   |
@@ -93,9 +93,9 @@ at every corner again.
 
 The trimmed offset is the toggle split of the bitlines, the split that the
 cells must put on them for Q to change. The split at the amplifier's pins
-when SAE rises is printed beside it (`offset_pin_mv`, T40_PIN over the same
-40 samples), and differs from it by what the amplifier itself deposits on
-its inputs, which a read sees as well
+when SAE rises is printed beside it (`offset_pin_mv`, -8.41 to 4.09 mV over
+the same 40 samples), and differs from it by what the amplifier itself
+deposits on its inputs, which a read sees as well
 (`doc/failure-extracted-trim-search.rst`). The read split row and the
 `wl_to_sae`, `trim_shift`, `trim_direction` and `trim_mode_*` rows are the
 project's own. `doc/simulation-cost.rst` gives the CPU time and memory of
