@@ -71,8 +71,8 @@ BITLINE_FF                   fF      bitline capacitance
 VDD_V                        V       supply, the largest split
 ============================ ======= ==========================================
 
-The parameters from block runs in CI and the ``model_access`` bench are not
-written yet (``signoff/pending``).
+The ``model`` bench sets these parameters from block runs and compares the
+model's access time with a transistor read (``doc/model.rst``).
 
 3. Testbench
 ------------

@@ -107,8 +107,9 @@ one always-on trim device a weight, with the weight set by channel length
 
 ![sense bank layout](doc/sense_bank_layout.png)
 
-The model's parameters from block runs and its bench, the trim logic's
-flow, the model's planted fault and the datasheet are not done yet, and the
+The model's access-time parameters come from block runs in the `model`
+bench (`doc/model.rst`), whose planted fault the row does not catch. The
+trim logic's flow and the datasheet are not done yet, and the
 CI's CPU time is over its budget. They stand in `signoff/pending`, with
 their reasons.
 
