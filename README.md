@@ -86,6 +86,7 @@ at every corner again.
 | Standby current (stretch)           | 3 uA         | SB_UA            | extracted  | standby, ff, 1.95 V                        |
 | Sense delay, SAE to Q               | 1.4 ns       | 0.40 to 1.06 ns  | extracted  | sense, every corner (worst ss), signoff/sense_bank.toml |
 | Trim logic failed checks            | 0            | 0                | RTL, model | logic, Icarus (`doc/logic.rst`)            |
+| Model access against transistors    | 10 %         | 1.84 %           | extracted  | model, tt (`doc/model.rst`)                |
 | Trim logic unknown after reset      | 0            | 0                | RTL        | logic, Icarus                              |
 | Sense bank area                     |              | 2788 um2         | drawn      | signoff/sense_bank.toml                    |
 
