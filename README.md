@@ -89,6 +89,7 @@ at every corner again.
 | Trim logic unknown after reset      | 0            | 0                | RTL        | logic, Icarus                              |
 | Trim logic routing violations       | 0            | 0                | routed     | flow, sky130hd (`doc/flow.rst`)            |
 | Trim logic worst slack, slow, fast  | 0 ns min     | 0.843, 0.204 ns  | routed     | flow, 5 % derate                           |
+| Model access against transistors    | 10 %         | 1.84 %           | extracted  | model, tt (`doc/model.rst`)                |
 | Sense bank area                     |              | 2788 um2         | drawn      | signoff/sense_bank.toml                    |
 
 The trimmed offset is the toggle split of the bitlines, the split that the
@@ -109,9 +110,12 @@ one always-on trim device a weight, with the weight set by channel length
 
 ![sense bank layout](doc/sense_bank_layout.png)
 
-The model's parameters from block runs and its bench, the model's planted
-fault and the datasheet are not done yet, and the CI's CPU time is over its
-budget. They stand in `signoff/pending`, with their reasons.
+The model's access-time parameters come from block runs in the `model`
+bench (`doc/model.rst`). The model's block runs for the trim step and the
+untrimmed sigma, its long records, its planted fault (written, but not
+caught by the row) and the datasheet are not done yet, and the CI's CPU
+time is over its budget. They stand in `signoff/pending`, with their
+reasons.
 
 No feedback amplifier or self-biased block exists in the macro, so no
 stability or start-up figure applies.
