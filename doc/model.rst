@@ -124,7 +124,10 @@ Model access time                    2.052 ns     2.010 ns
 ==================================== ============ ================
 
 The whole sense and output delay is about 0.45 ns of the 2.09 ns access at
-``tt``, so no load on the amplifier's output stage can move the model by
-the 10 % of the row. The patch is therefore not listed as a ``[[fault]]``
+``tt``, so a fault in this block run must cut it by more than a third for
+the row to see 10 %. Without the Q load it fell by 0.04 ns. The
+specification's fault takes the amplifier's own latch load away, which the
+flat extraction of the bank does not allow a deck to do, so the patch
+removes the nearest load that the deck holds. The patch is therefore not listed as a ``[[fault]]``
 of ``signoff/gamsram.toml``, and ``fault_model_load`` stays in
 ``signoff/pending``.
