@@ -58,14 +58,15 @@ rising edge of CLK.
 ## 3. Results
 
 The sense bank is drawn and signs off on its own extraction
-(`signoff/sense_bank.toml`), and every row of the macro simulates that
-extraction, with the other blocks on their schematics and estimated wire
-loads. The table gives each figure with the run that made it. The runs are
-single `signoff sim` runs of one bench at one corner on the design of this
-commit, except for the bitcell figures, which come from the whole `signoff
-run` that `.ci/run` made of commit ced81eb, because the bitcell and its
-figures have not changed since. The `.ci/run` of this commit runs every row
-at every corner again.
+(`signoff/sense_bank.toml`), and every bench of the macro that holds the
+bank simulates that extraction, with the other blocks on their schematics
+and estimated wire loads. The table gives each figure with the run that
+made it. The runs are single `signoff sim` runs of one bench at one corner,
+made on commits 06a88aa to 64791c2, whose cells, netlists and benches are
+those of this commit. The bitcell figures come from the whole `signoff run`
+that `.ci/run` made of commit ced81eb, because the bitcell and its figures
+have not changed since. The `.ci/run` of this commit runs every row at
+every corner again.
 
 | Figure                              | Limit        | Value            | Netlist    | Run                                        |
 |-------------------------------------|--------------|------------------|------------|--------------------------------------------|
@@ -80,10 +81,10 @@ at every corner again.
 | Write flips, both ways in 3 ns      | 2            | 2                | schematic  | bitcell, every corner, 1.5 V, 200 samples (CI of ced81eb) |
 | Read split to 60 mV                 | 1.14 ns      | 0.098 ns         | schematic  | bitcell, slow_n_cold, 1.5 V, 200 samples (CI of ced81eb) |
 | Wordline to SAE                     | 1.14 ns min  | 1.192 ns         | extracted  | pattern, slow_n_cold, 1.5 V                |
-| Wordline peak in trim mode          | 150 mV       | TM_PEAK          | extracted  | trim_mode, ff                              |
-| Trim-mode read-back and sign errors | 0            | TM_ERR           | extracted  | trim_mode, ff                              |
+| Wordline peak in trim mode          | 150 mV       | 2.87 mV          | extracted  | trim_mode, ff                              |
+| Trim-mode read-back and sign errors | 0            | 0 and 0          | extracted  | trim_mode, ff                              |
 | Trim direction, full-scale code     | 1 mV min     | 10.9 mV          | extracted  | trim_direction, ss (other corners in CI)   |
-| Standby current (stretch)           | 3 uA         | SB_UA            | extracted  | standby, ff, 1.95 V                        |
+| Standby current (stretch)           | 3 uA         | 1.64 uA          | extracted  | standby, ff, 1.95 V                        |
 | Sense delay, SAE to Q               | 1.4 ns       | 0.40 to 1.06 ns  | extracted  | sense, every corner (worst ss), signoff/sense_bank.toml |
 | Trim logic failed checks            | 0            | 0                | RTL, model | logic, Icarus (`doc/logic.rst`)            |
 | Trim logic unknown after reset      | 0            | 0                | RTL        | logic, Icarus                              |
