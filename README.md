@@ -61,9 +61,10 @@ The sense bank is drawn and signs off on its own extraction
 (`signoff/sense_bank.toml`), and every bench of the macro that holds the
 bank simulates that extraction, with the other blocks on their schematics
 and estimated wire loads. The table gives each figure with the run that
-made it. The runs are single `signoff sim` runs of one bench at one corner,
-made on commits 06a88aa to 64791c2, whose cells, netlists and benches are
-those of this commit. The bitcell figures come from the whole `signoff run`
+made it. The transistor runs are single `signoff sim` runs of one bench at
+one corner, made on commits 06a88aa to 64791c2, whose cells, netlists and
+benches are those of this commit, and the logic, flow and model rows name
+the document that gives their run. The bitcell figures come from the whole `signoff run`
 that `.ci/run` made of commit ced81eb, because the bitcell and its figures
 have not changed since. The `.ci/run` of this commit runs every row at
 every corner again.
