@@ -60,7 +60,9 @@ rising edge of CLK.
 The sense bank is drawn and signs off on its own extraction
 (`signoff/sense_bank.toml`), and every row of the macro simulates that
 extraction, with the other blocks on their schematics and estimated wire
-loads. The table gives each figure with the run that made it. The runs are
+loads. The table gives each figure with the run that made it, and the datasheet
+(`doc/datasheet.rst`) gives every row by corner with its margin, the cycle,
+the tester sequence of the trim and what is still open. The runs are
 single `signoff sim` runs of one bench at one corner on the design of this
 commit, except for the bitcell figures, which come from the whole `signoff
 run` that `.ci/run` made of commit ced81eb, because the bitcell and its
@@ -112,10 +114,10 @@ one always-on trim device a weight, with the weight set by channel length
 
 The model's access-time parameters come from block runs in the `model`
 bench (`doc/model.rst`). The model's block runs for the trim step and the
-untrimmed sigma, its long records, its planted fault (written, but not
-caught by the row) and the datasheet are not done yet, and the CI's CPU
-time is over its budget. They stand in `signoff/pending`, with their
-reasons.
+untrimmed sigma, its long records and its planted fault (written, but not
+caught by the row) are not done yet, the datasheet is a first cut with open
+items, and the CI's CPU time is over its budget. They stand in
+`signoff/pending`, with their reasons.
 
 No feedback amplifier or self-biased block exists in the macro, so no
 stability or start-up figure applies.
