@@ -481,8 +481,8 @@ every word, and gave 3.968 pJ (run C1).
 With CLK low and CEN high the array holds its data with the bitlines
 precharged, and only leakage flows. Run M1 gave 1.643 uA at ``ff``, 1.95 V,
 70 C, averaged from 50 to 100 ns into the run, with every storage node at
-its rail, against the 3 uA of the stretch row. The budget is 1.8 uA
-for the array and 1.2 uA for the periphery.
+its rail, against the 3 uA of the stretch row. The architecture splits that
+limit into 1.8 uA for the array and 1.2 uA for the periphery.
 
 7.3 Area
 ~~~~~~~~
@@ -512,8 +512,8 @@ The read SNM is the side of the largest square in the smaller lobe of the
 butterfly curve, taken from two DC sweeps that force Q and then QB of one
 cell with both bitlines at VDD and the wordline high. Run B1 made the
 butterfly at ``fast_n_hot``, 1.5 V, 70 C, the corner that bounds read
-stability, with nominal devices. It gave the figures below, beside the mismatch statistic of the
-CI run.
+stability, with nominal devices. It gave the figures below, beside the
+mismatch statistic of the CI run.
 
 =============================================  =========  =========
 Figure                                         Value      Run
@@ -549,10 +549,13 @@ within a fraction of a millivolt of its source, so the pair sits in triode
 and passes almost nothing of the input to the latch. The input-referred
 density there is the latch's own noise divided by that gain, and not the
 noise that a read sees, which is set while the pair still integrates in
-saturation before the latch takes over. No static operating point of the
-amplifier has the pair in that state, so ``.noise`` at a fixed point does
-not give the estimate, and the noise and its share of the offset budget are
-open (section 11).
+saturation before the latch takes over. A scratch copy of the run's deck,
+not committed, drove SAE through 1 kOhm from a DC level swept from 0.40 to
+1.58 V in 20 mV steps, and the gain peaked at -32 dB (0.66 V), where the
+reset devices still hold the drains. Neither point puts the pair in the
+state of a read, so ``.noise`` at a fixed point has not given the
+estimate, and the noise and its share of the offset budget are open
+(section 11).
 
 10. Figures
 -----------
