@@ -15,13 +15,13 @@ gamsram cycle, clock pulse widths, setup and hold
 * edge, so the hold time is tchange and the setup time tclk - tchange, both
 * between the 50 % points at the buffer inputs. By default the inputs move
 * 0.5 ns after the falling edge, as in the other whole-macro benches.
-.param thigh   = 8n
-.param tlow    = 4n
-.param tclk    = {thigh + tlow}
-.param tchange = {thigh + 0.5n}
-.param tfirst  = 4n
-.param tedge   = 100p
-.param h  = {tedge / 2}
+.param thigh     = 8n
+.param tlow      = 4n
+.param tclk      = {thigh + tlow}
+.param tchange   = {thigh + 0.5n}
+.param tfirst    = 4n
+.param tedge     = 100p
+.param half_edge = {tedge / 2}
 
 * ============================================================================
 * Macro
@@ -40,35 +40,35 @@ xdut clk cen wen 0 a0 a1 a2 a3 a4 a5 d0 d1 d2 d3
 * cycles 2 to 5 read addresses 20 and 16 in turn. Both words sit in the same
 * column position, so every read follows a full discharge of the other
 * bitline of the same pairs, and the precharge of the low phase is tested.
-vclk  clk_in 0 PULSE(0 {vdd} {tfirst-h} {tedge} {tedge} {thigh-tedge} {thigh+tlow})
+vclk  clk_in 0 PULSE(0 {vdd} {tfirst-half_edge} {tedge} {tedge} {thigh-tedge} {thigh+tlow})
 vcen  cen_in 0 pwl(0 {vdd}
-+     {tfirst+tchange-h} {vdd} {tfirst+tchange+h} 0
-+     {tfirst+tchange+5*tclk-h} 0 {tfirst+tchange+5*tclk+h} {vdd})
++     {tfirst+tchange-half_edge} {vdd} {tfirst+tchange+half_edge} 0
++     {tfirst+tchange+5*tclk-half_edge} 0 {tfirst+tchange+5*tclk+half_edge} {vdd})
 vwen  wen_in 0 pwl(0 {vdd}
-+     {tfirst+tchange-h} {vdd} {tfirst+tchange+h} 0
-+     {tfirst+tchange+tclk-h} 0 {tfirst+tchange+tclk+h} {vdd})
++     {tfirst+tchange-half_edge} {vdd} {tfirst+tchange+half_edge} 0
++     {tfirst+tchange+tclk-half_edge} 0 {tfirst+tchange+tclk+half_edge} {vdd})
 va0   a0_in  0 0
 va1   a1_in  0 0
 va2   a2_in  0 pwl(0 0
-+     {tfirst+tchange+tclk-h} 0 {tfirst+tchange+tclk+h} {vdd}
-+     {tfirst+tchange+2*tclk-h} {vdd} {tfirst+tchange+2*tclk+h} 0
-+     {tfirst+tchange+3*tclk-h} 0 {tfirst+tchange+3*tclk+h} {vdd}
-+     {tfirst+tchange+4*tclk-h} {vdd} {tfirst+tchange+4*tclk+h} 0)
++     {tfirst+tchange+tclk-half_edge} 0 {tfirst+tchange+tclk+half_edge} {vdd}
++     {tfirst+tchange+2*tclk-half_edge} {vdd} {tfirst+tchange+2*tclk+half_edge} 0
++     {tfirst+tchange+3*tclk-half_edge} 0 {tfirst+tchange+3*tclk+half_edge} {vdd}
++     {tfirst+tchange+4*tclk-half_edge} {vdd} {tfirst+tchange+4*tclk+half_edge} 0)
 va3   a3_in  0 0
 va4   a4_in  0 {vdd}
 va5   a5_in  0 0
 vd0   d0_in  0 pwl(0 0
-+     {tfirst+tchange-h} 0 {tfirst+tchange+h} {vdd}
-+     {tfirst+tchange+tclk-h} {vdd} {tfirst+tchange+tclk+h} 0)
++     {tfirst+tchange-half_edge} 0 {tfirst+tchange+half_edge} {vdd}
++     {tfirst+tchange+tclk-half_edge} {vdd} {tfirst+tchange+tclk+half_edge} 0)
 vd1   d1_in  0 pwl(0 0
-+     {tfirst+tchange-h} 0 {tfirst+tchange+h} {vdd}
-+     {tfirst+tchange+tclk-h} {vdd} {tfirst+tchange+tclk+h} 0)
++     {tfirst+tchange-half_edge} 0 {tfirst+tchange+half_edge} {vdd}
++     {tfirst+tchange+tclk-half_edge} {vdd} {tfirst+tchange+tclk+half_edge} 0)
 vd2   d2_in  0 pwl(0 0
-+     {tfirst+tchange-h} 0 {tfirst+tchange+h} {vdd}
-+     {tfirst+tchange+tclk-h} {vdd} {tfirst+tchange+tclk+h} 0)
++     {tfirst+tchange-half_edge} 0 {tfirst+tchange+half_edge} {vdd}
++     {tfirst+tchange+tclk-half_edge} {vdd} {tfirst+tchange+tclk+half_edge} 0)
 vd3   d3_in  0 pwl(0 0
-+     {tfirst+tchange-h} 0 {tfirst+tchange+h} {vdd}
-+     {tfirst+tchange+tclk-h} {vdd} {tfirst+tchange+tclk+h} 0)
++     {tfirst+tchange-half_edge} 0 {tfirst+tchange+half_edge} {vdd}
++     {tfirst+tchange+tclk-half_edge} {vdd} {tfirst+tchange+tclk+half_edge} 0)
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(vdd)
 .options klu
