@@ -113,29 +113,49 @@ not to scale.
    Q         ========================================X=============================
                          |<--------- t_acc --------->|
 
-The figures of the cycle are given in the table below. The whole-macro
-testbenches apply a 12 ns clock, 8 ns high and 4 ns low, with 100 ps edges
-through a kit buffer, and change every other input 0.5 ns after the falling
-edge, which gives 3.5 ns of setup and 8.5 ns of hold at the input latches.
-These are the conditions under which the whole-macro rows of section 6 were
-met, not minimum values.
-The minimum cycle, pulse widths, setup and hold have not been measured
-(section 11).
+The whole-macro testbenches of section 6 apply a 12 ns clock, 8 ns high and
+4 ns low, with 100 ps edges through a kit buffer, and change every other
+input 0.5 ns after the falling edge, which gives 3.5 ns of setup and 8.5 ns
+of hold at the input latches. The figures of those runs are given below.
 
-=============================  ===========  =========  ================================
-Parameter                      Symbol       Value      Source
-=============================  ===========  =========  ================================
-Clock period, as tested        t_cyc        12 ns      every whole-macro bench
-Clock high, as tested          t_high       8 ns       every whole-macro bench
-Clock low, as tested           t_low        4 ns       every whole-macro bench
-Setup at the input latches     t_su         3.5 ns     applied, not a minimum
-Hold at the input latches      t_h          8.5 ns     applied, not a minimum
-Read access, ``ss``, 1.5 V     t_acc        3.761 ns   run P1, extracted bank
-Read access, ``slow_n_cold``   t_acc        3.038 ns   run P1, extracted bank
-Wordline to SAE, ``ss``        t_wl_sae     1.444 ns   run P1, extracted bank
-Wordline to SAE,               t_wl_sae     1.192 ns   run P1, extracted bank
-``slow_n_cold``
-=============================  ===========  =========  ================================
+==================================  ========  =========  ======
+Parameter                           Symbol    Value      Run
+==================================  ========  =========  ======
+Read access, ``ss``, 1.5 V          t_acc     3.761 ns   P1
+Read access, ``slow_n_cold``        t_acc     3.038 ns   P1
+Wordline to SAE, ``ss``             t_wl_sae  1.444 ns   P1
+Wordline to SAE, ``slow_n_cold``    t_wl_sae  1.192 ns   P1
+==================================  ========  =========  ======
+
+The limits of the cycle were found with the ``cycle`` bench at ``ss``,
+1.5 V, 0 C, with nominal devices and the extracted sense bank. It idles one
+cycle, writes 1111 to address 16, reads addresses 20 and 16 twice in turn,
+and passes when all 16 bits read back right 50 ps before the next rising
+edge. Both words sit in the same column position, so every read follows a
+full discharge of the other bitline of each pair. Each clock phase was
+moved alone from the conditions above. Setup and hold add up to the cycle
+in this bench, so each was moved with the other near 12 ns. Both are taken
+between the 50 % points of the clock and the inputs at the bench's buffer
+inputs. The table gives the least value that passed and the largest that
+failed.
+
+==================================  ========  =========  =========  ======
+Parameter                           Symbol    Passed     Failed     Run
+==================================  ========  =========  =========  ======
+Clock high, low phase 4 ns          t_high    2.1 ns     2.0 ns     X1
+Clock low, high phase 8 ns          t_low     1.25 ns    1.0 ns     X2
+Setup at the input latches          t_su      0 ns       -0.1 ns    X3
+Hold at the input latches           t_h       0.2 ns     0.1 ns     X4
+Cycle, 2.25 ns high, 1.5 ns low     t_cyc     3.75 ns               X5
+==================================  ========  =========  =========  ======
+
+With 2.1 ns high, Q changes after the falling edge (access 3.62 ns), and the
+read-back is still right. The least high and low phases add up to 3.35 ns,
+which is shorter than the access, so the cycle is bound by the access
+instead. At 3.75 ns Q had reached only 0.94 V 50 ps before the next edge,
+and at 4.0 ns (2.5 ns high, 1.5 ns low) it was at the rail. A shorter cycle
+was not run. These limits hold for this pattern at ``ss`` alone. Other
+corners, mismatch and other addresses were not run.
 
 4.2 Read access by stage
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -324,12 +344,13 @@ side.
 6.1 Runs
 ~~~~~~~~
 
-Every figure of this section names one of the runs below. Each is a single
+Every figure of this datasheet names one of the runs below. Each is a single
 ``signoff sim`` run of one bench, except S1, which is a whole ``signoff
 run`` of the sense bank, and CI, which is the ``.ci/run`` of commit ced81eb.
 The cells, netlists and benches of the macro are the same in commits
-06a88aa, ba00b7b, 64791c2 and 3bc4229, and 321be25 adds only the
-``sense_noise`` bench. Every macro run simulates the
+06a88aa, ba00b7b, 64791c2 and 3bc4229. Commit 321be25 adds the
+``sense_noise`` bench, commit 16674ed the ``cycle`` bench, and commit
+1fff162 only renames one parameter of that bench. Every macro run simulates the
 extraction of the drawn sense bank with the other blocks on their
 schematics and estimated wire loads, which ``signoff`` labels "on the
 schematic" because five of the six cells have no layout.
@@ -346,6 +367,11 @@ B1     3bc4229    ``signoff sim signoff/gamsram.toml bitcell --corner fast_n_hot
 E1     321be25    ``signoff sim signoff/gamsram.toml energy --corner tt --samples 0 -j 1``
 N1     321be25    ``signoff sim signoff/gamsram.toml sense_noise --corner ss --samples 0 -j 1``
 Mo2    321be25    ``signoff sim signoff/gamsram.toml model --corner ss --at vdd=1.3,1.4,1.5,1.65,1.8,1.95 -j 1``
+X1     16674ed    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 1 --at thigh=2n,2.1n,2.25n``
+X2     1fff162    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 1 --at tlow=1n,1.25n,1.5n``
+X3     16674ed    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 1 --at tchange=11.4n,11.6n,11.8n,11.9n,12n,12.1n,12.2n``
+X4     16674ed    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 1 --at tchange=-0.1n,0n,0.1n,0.2n,0.3n,0.5n``
+X5     1fff162    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 2 --at thigh=2.25n,2.5n --at tlow=1.5n,2n``
 Mo1    --         ``signoff sim signoff/gamsram.toml model --corner tt -j 1`` (Model bench,
                   section 3)
 L1     --         ``signoff sim signoff/gamsram.toml logic --corner tt -j 1`` (Trim logic
@@ -576,8 +602,8 @@ The items below are not measured or not copied yet, each with its reason.
 =========================================  ======================================================
 Item                                       Reason
 =========================================  ======================================================
-Minimum cycle, clock high and low, setup   needs a short read-path or whole-macro deck swept at
-and hold at ``ss``, 1.5 V                  ``ss``, 1.5 V; not written in this cut
+Cycle, clock phases, setup and hold at     measured at ``ss``, 1.5 V only, on one pattern with
+other corners and with mismatch            nominal devices (section 4.1)
 Corners marked "CI only" in section 6      made by the full ``.ci/run`` of a commit, which has not
                                            been run on this design
 Read SNM and write rows at every corner    from the CI of commit ced81eb, not copied here
