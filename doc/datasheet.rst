@@ -590,30 +590,30 @@ The plots of this datasheet (the butterfly at ``fast_n_hot``, the offset
 before and after trim over the 40 samples, and access time against supply)
 need a plotting library, and neither ``python3`` nor ``$PYTHON_EXE`` on this
 machine has one, so they are not made. Sections 4.3, 5.5 and 8 give the
-same figures as tables, and the butterfly sweeps of run B1 are kept in its
-run folder (``snm_force_q.txt`` and ``snm_force_qb.txt``). The layout
-picture of section 7.3 is drawn by KLayout.
+same figures as tables. The layout picture of section 7.3 is drawn by
+KLayout.
 
 11. Open items
 --------------
 
 The items below are not measured or not copied yet, each with its reason.
 
-=========================================  ======================================================
-Item                                       Reason
-=========================================  ======================================================
-Cycle, clock phases, setup and hold at     measured at ``ss``, 1.5 V only, on one pattern with
-other corners and with mismatch            nominal devices (section 4.1)
-Corners marked "CI only" in section 6      made by the full ``.ci/run`` of a commit, which has not
-                                           been run on this design
-Read SNM and write rows at every corner    from the CI of commit ced81eb, not copied here
-Residual trimmed offset over 1.5 to        simulated with earlier trim devices on 3 samples at
-1.95 V and 0 to 70 C                       ``tt``; to be repeated with the present devices
-``pattern_1v4`` at 1.4 V                   not run
-Sense-amplifier noise and its share of     no static point of the amplifier holds the input pair
-the offset budget                          as a read does (section 9); needs another estimate
-Access time at 1.3 V                       the model bench's path deck ends before SAE at ``ss``,
-                                           1.3 V (section 4.3)
-Plots                                      no plotting library on this machine
-Macro area                                 only the sense bank is drawn
-=========================================  ======================================================
+===========================================  ========================================================
+Item                                         Reason
+===========================================  ========================================================
+Timing at other corners and with mismatch    measured at ``ss``, 1.5 V only, on one pattern with
+                                             nominal devices (section 4.1)
+Corners marked "CI only" in section 6        made by the full ``.ci/run`` of a commit, which has not
+                                             been run on this design
+Read SNM and write rows at every corner      from the CI of commit ced81eb, not copied here
+Residual trim over supply and temperature    simulated on 3 samples at ``tt`` with earlier trim
+                                             devices, and to be repeated with the present ones
+``pattern_1v4`` at 1.4 V                     not run
+Sense-amplifier noise and its share          the static points tried leave the input pair in triode
+                                             or held by the resets (section 9), so another estimate
+                                             is needed
+Access time at 1.3 V                         the model bench's path deck ends before SAE at ``ss``,
+                                             1.3 V (section 4.3)
+Plots                                        no plotting library on this machine
+Macro area                                   only the sense bank is drawn
+===========================================  ========================================================
