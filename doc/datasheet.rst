@@ -372,9 +372,9 @@ X2     1fff162    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples
 X3     16674ed    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 1 --at tchange=11.4n,11.6n,11.8n,11.9n,12n,12.1n,12.2n``
 X4     16674ed    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 1 --at tchange=-0.1n,0n,0.1n,0.2n,0.3n,0.5n``
 X5     1fff162    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 2 --at thigh=2.25n,2.5n --at tlow=1.5n,2n``
-Mo1    --         ``signoff sim signoff/gamsram.toml model --corner tt -j 1`` (Model bench,
+Mo1    note       ``signoff sim signoff/gamsram.toml model --corner tt -j 1`` (Model bench,
                   section 3)
-L1     --         ``signoff sim signoff/gamsram.toml logic --corner tt -j 1`` (Trim logic
+L1     note       ``signoff sim signoff/gamsram.toml logic --corner tt -j 1`` (Trim logic
                   bench, section 6)
 F1     92a522b    ``signoff sim signoff/gamsram.toml flow --corner tt -j 1``
 S1     8877509    ``signoff run signoff/sense_bank.toml -j 1`` (Sense bank layout, section 6)
