@@ -61,13 +61,15 @@ The sense bank is drawn and signs off on its own extraction
 (`signoff/sense_bank.toml`), and every bench of the macro that holds the
 bank simulates that extraction, with the other blocks on their schematics
 and estimated wire loads. The table gives each figure with the run that
-made it. The transistor runs are single `signoff sim` runs of one bench at
-one corner, made on commits 06a88aa to 64791c2, whose cells, netlists and
-benches are those of this commit, and the logic, flow and model rows name
-the document that gives their run. The bitcell figures come from the whole `signoff run`
-that `.ci/run` made of commit ced81eb, because the bitcell and its figures
-have not changed since. The `.ci/run` of this commit runs every row at
-every corner again.
+made it, and the datasheet (`doc/datasheet.rst`) gives every row by corner
+with its margin, the cycle, the tester sequence of the trim and what is
+still open. The transistor runs are single `signoff sim` runs of one bench
+at one corner, made on commits 06a88aa to 64791c2, whose cells, netlists
+and benches are those of this commit, and the logic, flow and model rows
+name the document that gives their run. The bitcell figures come from the
+whole `signoff run` that `.ci/run` made of commit ced81eb, because the
+bitcell and its figures have not changed since. The `.ci/run` of this
+commit runs every row at every corner again.
 
 | Figure                              | Limit        | Value            | Netlist    | Run                                        |
 |-------------------------------------|--------------|------------------|------------|--------------------------------------------|
@@ -114,10 +116,10 @@ one always-on trim device a weight, with the weight set by channel length
 
 The model's access-time parameters come from block runs in the `model`
 bench (`doc/model.rst`). The model's block runs for the trim step and the
-untrimmed sigma, its long records, its planted fault (written, but not
-caught by the row) and the datasheet are not done yet, and the CI's CPU
-time is over its budget. They stand in `signoff/pending`, with their
-reasons.
+untrimmed sigma, its long records and its planted fault (written, but not
+caught by the row) are not done yet, the datasheet is a first cut with open
+items, and the CI's CPU time is over its budget. They stand in
+`signoff/pending`, with their reasons.
 
 No feedback amplifier or self-biased block exists in the macro, so no
 stability or start-up figure applies.
