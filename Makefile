@@ -21,7 +21,7 @@ STIMULUS := $(addprefix benches/stimulus/,pattern.spice pattern.expect checkerbo
               checkerboard.expect energy.spice energy.expect trim_mode.spice trim_mode.expect standby_ic.spice \
               standby_save.spice array_zero_ic.spice)
 
-.PHONY: all netlists stimulus cosim layout layout-png test unit signoff pending clean \
+.PHONY: all netlists stimulus cosim layout layout-png datasheet-plots test unit signoff pending clean \
         bitcell trim pattern checkerboard standby energy trim_direction inverter trim_mode logic
 
 all: netlists stimulus cosim layout
@@ -55,6 +55,12 @@ build/gds/sense_bank.gds: scripts/draw_sense_bank.py
 	  echo "layout: '$(PYTHON_EXE)' cannot import klayout.db; set PYTHON_EXE to a Python that has it" >&2; \
 	  exit 1; }
 	$(PYTHON_EXE) scripts/draw_sense_bank.py --out $@
+
+# Datasheet plots from three run folders (signoff sim --out), with a Python
+# that has matplotlib; not part of the tests
+PLOT_PYTHON ?= python3
+datasheet-plots:
+	$(PLOT_PYTHON) scripts/plot_datasheet.py --bitcell $(BITCELL_RUN) --trim $(TRIM_RUN) --model $(MODEL_RUN) --out doc
 
 layout-png: build/gds/sense_bank.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/sense_bank_layout.png

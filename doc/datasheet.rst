@@ -586,12 +586,28 @@ estimate, and the noise and its share of the offset budget are open
 10. Figures
 -----------
 
-The plots of this datasheet (the butterfly at ``fast_n_hot``, the offset
-before and after trim over the 40 samples, and access time against supply)
-need a plotting library, and neither ``python3`` nor ``$PYTHON_EXE`` on this
-machine has one, so they are not made. Sections 4.3, 5.5 and 8 give the
-same figures as tables. The layout picture of section 7.3 is drawn by
-KLayout.
+The plots below are drawn by ``scripts/plot_datasheet.py`` from the run
+folders of runs B1, T1 and Mo2 (``make datasheet-plots`` with the folders
+named by BITCELL_RUN, TRIM_RUN and MODEL_RUN), with matplotlib 3.11 in a
+Python of its own, since neither ``python3`` nor ``$PYTHON_EXE`` on this
+machine has a plotting library. The script reads only what each run
+printed or wrote and stops on a missing figure. The layout picture of
+section 7.3 is drawn by KLayout.
+
+.. figure:: datasheet_butterfly.png
+
+   Read butterfly of the bitcell at ``fast_n_hot``, 1.5 V, nominal devices
+   (run B1).
+
+.. figure:: datasheet_offset.png
+
+   Toggle split on the bitlines of the 160 amplifiers of run T1 at code zero
+   and at the searched code, with the limits of 8 mV.
+
+.. figure:: datasheet_access.png
+
+   Read access of the model and of one transistor read against supply at
+   ``ss``, 0 C (run Mo2).
 
 11. Open items
 --------------
@@ -614,6 +630,5 @@ Sense-amplifier noise and its share          the static points tried leave the i
                                              is needed
 Access time at 1.3 V                         the model bench's path deck ends before SAE at ``ss``,
                                              1.3 V (section 4.3)
-Plots                                        no plotting library on this machine
 Macro area                                   only the sense bank is drawn
 ===========================================  ========================================================
