@@ -16,6 +16,10 @@ gamsram trim search and sense-amplifier offset
 * code out after the search and compares it with TRIM. The shift takes a
 * quarter of a sample's time and no mismatch bears on it, so the mismatch
 * runs leave it out and one run at ss makes it.
+* given_seed<n> and given_word<n> replace the search of the sample drawn with
+* seed given_seed<n> by the code word given_word<n>, so that a code searched
+* under one condition is read under another. Once any given_seed is set,
+* every sample must be listed.
 .param tfirst    = 2n
 .param tclk      = 12n
 .param thigh     = 8n
@@ -26,6 +30,8 @@ gamsram trim search and sense-amplifier offset
 .param search_mv = 0
 .param with_step = 0
 .param with_shift = 0
+.param given_seed1 = 0 given_word1 = 0 given_seed2 = 0 given_word2 = 0
+.param given_seed3 = 0 given_word3 = 0 given_seed4 = 0 given_word4 = 0
 
 * ============================================================================
 * Supplies
@@ -258,6 +264,14 @@ XBT15 tpin15 0 0 vbench vbench trim15 sky130_fd_sc_hd__buf_2
 .csparam period       = {tclk}
 .csparam step_pass    = {with_step}
 .csparam shift_pass   = {with_shift}
+.csparam seed1        = {given_seed1}
+.csparam seed2        = {given_seed2}
+.csparam seed3        = {given_seed3}
+.csparam seed4        = {given_seed4}
+.csparam word1        = {given_word1}
+.csparam word2        = {given_word2}
+.csparam word3        = {given_word3}
+.csparam word4        = {given_word4}
 
 .control
 set noaskquit
@@ -305,6 +319,25 @@ let tmhold = 0
 let serialbit = 0
 let shiftbit = 0
 
+* given code of this sample, -1 when it is searched
+let sample_seed = $rndseed
+let given = -1
+if seed1 eq sample_seed
+  let given = word1
+end
+if seed2 eq sample_seed
+  let given = word2
+end
+if seed3 eq sample_seed
+  let given = word3
+end
+if seed4 eq sample_seed
+  let given = word4
+end
+if (given lt 0) & ((seed1 + seed2 + seed3 + seed4) gt 0)
+  echo "Error: no code is given for seed $&sample_seed"
+end
+
 * first pause before the first edge, then the transient, which every later
 * pause resumes
 let t_pause = first_edge - 1e-9
@@ -314,7 +347,16 @@ tran 0.5n 2u
 let pass = 0
 while pass le last_pass
 
-  if pass eq 1
+  if (pass eq 1) & (given ge 0)
+    let i = 0
+    while i lt 4
+      let searched[i] = floor(given / 16 ^ i) - 16 * floor(given / 16 ^ (i + 1))
+      let i = i + 1
+    end
+    echo "given_word = $&given"
+  end
+
+  if (pass eq 1) & (given lt 0)
 * ============================================================================
 * Search
 * ============================================================================
@@ -422,7 +464,7 @@ while pass le last_pass
     let limit = 0.04
     let steps = 7
   end
-  if pass eq 1
+  if (pass eq 1) & (given lt 0)
     let limit = 0.012
     let steps = 5
   end
