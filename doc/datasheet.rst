@@ -212,29 +212,30 @@ The search runs at the supply where offset is judged. The conditions are
 listed below. The step, gap and correction figures come from the schematic
 with the present trim devices (Offset trim of the sense amplifier, section
 3.1). The trimmed offset comes from run T1 on the extracted bank. The
-residual over the range comes from 3 samples at ``tt`` with earlier trim
-devices (same note, section 3.4) and must be repeated with the present
-ones.
+residual over the range comes from the codes of run T1 held on 4 samples at
+``ss`` over 1.5 to 1.95 V and 0 to 70 C, on the extracted bank (same note,
+section 3.4).
 
 =============================================  ===================================
 Condition                                      Value
 =============================================  ===================================
 Supply during the search                       1.5 V
-Temperature during the search                  0 C (run T1, ``ss``) and 27 C
-                                               (``tt``, 3 samples, earlier devices)
+Temperature during the search                  0 C (run T1, ``ss``)
 Clock during the search                        12 ns, 8 ns high, as in section 4
 Trimmed offset, ``ss``, 1.5 V, 0 C             -4.88 to +5.63 mV, 160 amplifiers
-Residual over 1.5 to 1.95 V, 0 to 70 C         -5.1 to +3.4 mV (``tt``, 3 samples,
-                                               earlier devices)
+Residual at 1.5 V, 0 to 70 C                   -5.63 to +3.38 mV (``ss``, 4 samples)
+Residual at 1.95 V, 0 to 70 C                  -9.38 to +4.88 mV (``ss``, 4 samples)
 Step of weight 1                               4.3 mV (``ss``) to 6.3 mV (``ff``)
 Widest gap between neighbouring codes          4.55 mV (``ss``), 7.97 mV (``ff``)
 Correction at full scale                       29.0 mV (``ss``) to 50.4 mV (``ff``)
 =============================================  ===================================
 
-A search at a temperature other than these was not simulated. In the drift
-runs the residual moved by at most 2.25 mV between 0 and 70 C at a fixed
-supply, and by at most 1.78 mV between 1.5 and 1.95 V at a fixed
-temperature (same note, section 3.4).
+A search at another supply or temperature was not simulated. With the code
+held, the offsets move mostly negative with supply and temperature, by up
+to 6 mV, and the move is that of the untrimmed offset. Two of the sixteen
+amplifiers pass -8 mV at 1.95 V, 70 C, where a read's split is far larger
+(section 4.3). At 1.5 V the residual stays inside the 8 mV of the
+specification on these samples.
 
 5.2 Trim controller
 ~~~~~~~~~~~~~~~~~~~
@@ -622,8 +623,8 @@ Timing at other corners and with mismatch    measured at ``ss``, 1.5 V only, on 
 Corners marked "CI only" in section 6        made by the full ``.ci/run`` of a commit, which has not
                                              been run on this design
 Read SNM and write rows at every corner      from the CI of commit ced81eb, not copied here
-Residual trim over supply and temperature    simulated on 3 samples at ``tt`` with earlier trim
-                                             devices, and to be repeated with the present ones
+Residual trim over supply and temperature    4 samples at ``ss`` only, and no search at another
+                                             supply or temperature
 ``pattern_1v4`` at 1.4 V                     not run
 Sense-amplifier noise and its share          the static points tried leave the input pair in triode
                                              or held by the resets (section 9), so another estimate

@@ -291,6 +291,67 @@ at 1.5 V and 6.25 mV at 1.95 V (``trim_step``, codes +-7, 27 C). A code of
 7 would then move by about 2.4 mV more from 1.5 to 1.95 V, less whatever
 the untrimmed offset moves the same way.
 
+The table above predates the weighted trim devices. The drift was run again
+with the present devices on the extraction of the drawn bank, at ``ss``, on
+4 mismatch samples (seed 1, sample seeds 10001 to 10004). The codes are the
+ones that the 40-sample run at ``ss``, 1.5 V, 0 C searched (section 3.3 of
+"Trimmed offset over the limit on the extracted sense bank" gives that
+run), given to the ``trim`` bench of commit 19678bd in place of its search.
+The runs at 1.95 V start the split step at 0.6 ns. The offsets are taken on
+the bitline split. The commands were as follows.
+
+.. code-block:: text
+
+   signoff sim signoff/gamsram.toml trim --corner ss --samples 4 --seed 1 -j 4
+       --at vdd=1.5 --at temp=0,70 GIVEN
+   signoff sim signoff/gamsram.toml trim --corner ss --samples 4 --seed 1 -j 4
+       --at vdd=1.95 --at temp=0,70 --at tstep=0.6n GIVEN
+
+   GIVEN = --at given_seed1=10001 --at given_word1=4368
+           --at given_seed2=10002 --at given_word2=36992
+           --at given_seed3=10003 --at given_word3=6561
+           --at given_seed4=10004 --at given_word4=34816
+
+The table gives the offset at code zero at 1.5 V, 0 C, and the trimmed
+offset under each condition, all in mV.
+
+=====  ===  ====  =========  ======  ======  ======  ======
+                  Untrimmed  1.5 V           1.95 V
+-----  ---  ----  ---------  --------------  --------------
+Seed   Amp  Code  0 C        0 C     70 C    0 C     70 C
+=====  ===  ====  =========  ======  ======  ======  ======
+10001  0    0     0.31       0.38    -2.63   -3.38   -5.63
+10001  1    1     7.20       2.63    3.38    4.13    4.88
+10001  2    1     5.32       1.88    1.88    1.13    1.13
+10001  3    1     4.70       1.13    1.13    0.38    0.38
+10002  0    0     0.31       0.38    0.38    -0.38   -0.38
+10002  1    8     -0.94      -1.13   -1.88   -2.63   -3.38
+10002  2    0     3.46       3.38    1.13    0.38    -1.13
+10002  3    9     -6.59      -3.38   -5.63   -7.13   -9.38
+10003  0    1     4.70       1.13    3.38    3.38    4.13
+10003  1    10    -7.22      -1.88   -3.38   -2.63   -4.13
+10003  2    9     -4.71      -1.13   -3.38   -4.13   -6.38
+10003  3    1     6.58       1.88    0.38    0.38    -0.38
+10004  0    0     1.57       1.88    0.38    -0.38   -1.88
+10004  1    0     0.31       0.38    -0.38   -1.13   -1.88
+10004  2    8     -2.83      -2.63   -5.63   -6.38   -8.63
+10004  3    8     -0.31      -0.38   -2.63   -3.38   -5.63
+=====  ===  ====  =========  ======  ======  ======  ======
+
+At the search condition the given codes gave the trimmed offsets of the
+40-sample run to the last digit. Over 1.5 to 1.95 V and 0 to 70 C the
+trimmed offsets lie within -9.38 to +4.88 mV, and two of the sixteen pass
+-8 mV at 1.95 V, 70 C. Both have one unit or none selected, and their
+offsets at code zero moved by the same amount (-5.2 and -5.7 mV), so the
+drift is that of the untrimmed offset. Most offsets move negative with
+supply and temperature, by up to 6 mV. The split at the pins moved the same
+way, so the move is not in the coupling step. At 1.5 V the trimmed offsets
+stay within -5.63 to +3.38 mV at 70 C. At 1.95 V a read's split at SAE is
+far larger than these offsets: the model bench at ``ss``, 1.95 V, puts it at
+the full supply (datasheet, section 4.3).
+A search at 1.95 V or at 70 C, or a search repeated over the range, was not
+run.
+
 3.5 Bench settings
 ~~~~~~~~~~~~~~~~~~
 
