@@ -293,7 +293,10 @@ was run and what stands open.
      - ``trim_step`` on the schematic at every corner: full scale 29.0 mV
        at ``ss`` and ``slow_n_cold`` to 50.2 mV at ``ff``, against four
        untrimmed sigma of 21.1 to 24.3 mV ("Offset trim of the sense
-       amplifier", section 3).
+       amplifier", section 3). Codes searched at ``ss``, 1.5 V, 0 C and
+       held on 4 samples of the extraction: -5.63 to +3.38 mV at 1.5 V up
+       to 70 C, -9.38 to +4.88 mV at 1.95 V, the move being that of the
+       untrimmed offset (same note, section 3.4).
    * - D8
      - The ``trim_direction`` bench judges Q 1.3 ns after SAE at ``ss``,
        before a latch with a small input has resolved, so its ``ss`` figure

@@ -294,9 +294,8 @@ the untrimmed offset moves the same way.
 The table above predates the weighted trim devices. The drift was run again
 with the present devices on the extraction of the drawn bank, at ``ss``, on
 4 mismatch samples (seed 1, sample seeds 10001 to 10004). The codes are the
-ones that the 40-sample run at ``ss``, 1.5 V, 0 C searched (section 3.3 of
-"Trimmed offset over the limit on the extracted sense bank" gives that
-run), given to the ``trim`` bench of commit 19678bd in place of its search.
+ones that the 40-sample run at ``ss``, 1.5 V, 0 C searched (note "Trimmed
+offset over the limit on the extracted sense bank", section 3), given to the ``trim`` bench of commit 19678bd in place of its search.
 The runs at 1.95 V start the split step at 0.6 ns. The offsets are taken on
 the bitline split. The commands were as follows.
 
