@@ -11,8 +11,10 @@ gamsram trim search and sense-amplifier offset
 * tstep falls after PRE_B and EQB release (0.7 ns at ss) and well before SAE
 * (2.7 ns). tback lies in the precharge phase. ccpl gives about 88 mV of
 * split for each volt of step at ss. search_mv adds a fixed split to
-* every search read. with_step = 1 adds a pass at one unit beyond the
-* searched code, which prints the trim step. with_shift = 1 shifts the
+* every search read. After the search, which reads through column position 0
+* as the tester sequence does, the toggle split at the searched code is
+* bisected through each of the four column positions. with_step = 1 adds a
+* pass at one unit beyond the searched code, which prints the trim step. with_shift = 1 shifts the
 * code out after the search and compares it with TRIM. The shift takes a
 * quarter of a sample's time and no mismatch bears on it, so the mismatch
 * runs leave it out and one run at ss makes it.
@@ -48,8 +50,12 @@ VCLK    clk_in  0       PULSE(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {thigh-te
 XBCLK   clk_in  0 0 vbench vbench clk  sky130_fd_sc_hd__buf_2
 VCEN    cen_in  0       0
 XBCEN   cen_in  0 0 vbench vbench cen  sky130_fd_sc_hd__buf_2
-XBA0    0       0 0 vbench vbench a0   sky130_fd_sc_hd__buf_2
-XBA1    0       0 0 vbench vbench a1   sky130_fd_sc_hd__buf_2
+* A[1:0] picks the column position of a read; the control section sets it
+* between cycles.
+VA0     a0_in   0       0
+VA1     a1_in   0       0
+XBA0    a0_in   0 0 vbench vbench a0   sky130_fd_sc_hd__buf_2
+XBA1    a1_in   0 0 vbench vbench a1   sky130_fd_sc_hd__buf_2
 XBA2    0       0 0 vbench vbench a2   sky130_fd_sc_hd__buf_2
 XBA3    0       0 0 vbench vbench a3   sky130_fd_sc_hd__buf_2
 XBA4    0       0 0 vbench vbench a4   sky130_fd_sc_hd__buf_2
@@ -71,75 +77,47 @@ CWLENB  wlenb   0       20f
 * ============================================================================
 * Column groups
 * ============================================================================
-* Column 0 of each group is the one that A[1:0] = 0 selects, with its 16 cells.
-* The other three columns keep their precharge and wire, since their cells sit
-* behind a pass gate that is off.
+* Every column carries the load of its 16 cells as their access devices
+* alone, eight to a stored 0 and eight to a stored 1 on each bitline. The
+* bench raises no wordline, and with its wordline low a cell shows its
+* bitline only the junction, overlap and leakage of its access device. Every
+* column has its precharge and wire.
 
 .subckt trim_column BL BLB PRE_B VDD VSS
-XC0  BL BLB VSS Q0  QB0  VDD VSS bitcell
-XC1  BL BLB VSS Q1  QB1  VDD VSS bitcell
-XC2  BL BLB VSS Q2  QB2  VDD VSS bitcell
-XC3  BL BLB VSS Q3  QB3  VDD VSS bitcell
-XC4  BL BLB VSS Q4  QB4  VDD VSS bitcell
-XC5  BL BLB VSS Q5  QB5  VDD VSS bitcell
-XC6  BL BLB VSS Q6  QB6  VDD VSS bitcell
-XC7  BL BLB VSS Q7  QB7  VDD VSS bitcell
-XC8  BL BLB VSS Q8  QB8  VDD VSS bitcell
-XC9  BL BLB VSS Q9  QB9  VDD VSS bitcell
-XC10 BL BLB VSS Q10 QB10 VDD VSS bitcell
-XC11 BL BLB VSS Q11 QB11 VDD VSS bitcell
-XC12 BL BLB VSS Q12 QB12 VDD VSS bitcell
-XC13 BL BLB VSS Q13 QB13 VDD VSS bitcell
-XC14 BL BLB VSS Q14 QB14 VDD VSS bitcell
-XC15 BL BLB VSS Q15 QB15 VDD VSS bitcell
-XPRE BL BLB PRE_B VDD precharge
-
-* bitline wire estimates
-CBL  BL  VSS 10f
-CBLB BLB VSS 10f
-
-* alternate data down the column, so no cell starts at its switching point
-.ic v(Q0)=0 v(QB0)={vdd}
-.ic v(Q1)={vdd} v(QB1)=0
-.ic v(Q2)=0 v(QB2)={vdd}
-.ic v(Q3)={vdd} v(QB3)=0
-.ic v(Q4)=0 v(QB4)={vdd}
-.ic v(Q5)={vdd} v(QB5)=0
-.ic v(Q6)=0 v(QB6)={vdd}
-.ic v(Q7)={vdd} v(QB7)=0
-.ic v(Q8)=0 v(QB8)={vdd}
-.ic v(Q9)={vdd} v(QB9)=0
-.ic v(Q10)=0 v(QB10)={vdd}
-.ic v(Q11)={vdd} v(QB11)=0
-.ic v(Q12)=0 v(QB12)={vdd}
-.ic v(Q13)={vdd} v(QB13)=0
-.ic v(Q14)=0 v(QB14)={vdd}
-.ic v(Q15)={vdd} v(QB15)=0
-.ends
-
-.subckt trim_spare_column BL BLB PRE_B VDD VSS
-XPRE BL BLB PRE_B VDD precharge
+* the access device of the cell, as in bitcell.spice, m = 8 for eight cells
+XPG0  BL  VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=8
+XPG1  BL  VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=8
+XPGB0 BLB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=8
+XPGB1 BLB VSS VDD VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=8
+XPRE  BL BLB PRE_B VDD precharge
 
 * bitline wire estimates
 CBL  BL  VSS 10f
 CBLB BLB VSS 10f
 .ends
 
-* The split comes from a step on a small capacitor on one bitline after
-* precharge releases, which returns while precharge is on again. LEVEL is the
-* step asked of the next read, in volts, positive to lower BLB; the control
+* The split comes from a step on a small capacitor on one bitline of every
+* column after precharge releases, which returns while precharge is on again.
+* Only the selected column passes it to the amplifier. LEVEL is the step
+* asked of the next read, in volts, positive to lower BLB; the control
 * section sets it between cycles, while WINDOW is low.
 .subckt trim_group RSB0 RSB1 RSB2 RSB3 WS0 WS1 WS2 WS3 D SA SAB PRE_B LEVEL WINDOW VDD VSS
 XCOL0 BL0 BLB0 PRE_B VDD VSS trim_column
-XCOL1 BL1 BLB1 PRE_B VDD VSS trim_spare_column
-XCOL2 BL2 BLB2 PRE_B VDD VSS trim_spare_column
-XCOL3 BL3 BLB3 PRE_B VDD VSS trim_spare_column
+XCOL1 BL1 BLB1 PRE_B VDD VSS trim_column
+XCOL2 BL2 BLB2 PRE_B VDD VSS trim_column
+XCOL3 BL3 BLB3 PRE_B VDD VSS trim_column
 XMUX  BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 RSB0 RSB1 RSB2 RSB3 WS0 WS1 WS2 WS3
 +     D SA SAB VDD VSS column_mux
 BSPA  DRIVEA 0 V = -max(-v(LEVEL), 0) * v(WINDOW)
 BSPB  DRIVEB 0 V = -max(v(LEVEL), 0) * v(WINDOW)
-CCPA  DRIVEA BL0  {ccpl}
-CCPB  DRIVEB BLB0 {ccpl}
+CCPA0 DRIVEA BL0  {ccpl}
+CCPB0 DRIVEB BLB0 {ccpl}
+CCPA1 DRIVEA BL1  {ccpl}
+CCPB1 DRIVEB BLB1 {ccpl}
+CCPA2 DRIVEA BL2  {ccpl}
+CCPB2 DRIVEB BLB2 {ccpl}
+CCPA3 DRIVEA BL3  {ccpl}
+CCPB3 DRIVEB BLB3 {ccpl}
 
 * multiplexed bitline to amplifier input
 CSA   SA  VSS 3f
@@ -286,8 +264,9 @@ set noaskquit
 * less than the last bracket (0.75 mV) in two samples at ss, so the reads
 * after a 0 and after a 1 are not bisected apart.
 * Phase 0 finds the toggle split at code zero, the search runs next, phase 1
-* finds the toggle split at the searched code, and phase 2, with with_step,
-* at one unit further.
+* finds the toggle split at the searched code, phases 2 to 4 find it at the
+* same code through column positions 1 to 3, and phase 5, with with_step, at
+* one unit further. Every phase but 2 to 4 reads through position 0.
 
 let half      = vlevel / 2
 let pause     = 11e-9
@@ -295,14 +274,14 @@ let ratio     = vector(4) * 0 + 0.088
 let weight    = 2 ^ vector(4)
 let searched  = vector(4) * 0
 let stepped   = vector(4) * 0
-let toggle    = vector(12) * 0
-let toggle_pin = vector(12) * 0
+let toggle    = vector(24) * 0
+let toggle_pin = vector(24) * 0
 let level     = vector(4) * 0
 let asked     = vector(4) * 0
 let measured  = vector(4) * 0
 let qread     = vector(4) * 0
 let cycle     = -1
-let last_pass = 1 + step_pass
+let last_pass = 4 + step_pass
 let m0 = 0
 let m1 = 0
 let m2 = 0
@@ -445,9 +424,17 @@ while pass le last_pass
   if pass eq 0
     let nibble = vector(4) * 0
   end
-  if pass eq 2
+  if pass eq 5
     let nibble = stepped
   end
+  let position = 0
+  if (pass ge 2) & (pass le 4)
+    let position = pass - 1
+  end
+  let a_low  = vlevel * (position - 2 * floor(position / 2))
+  let a_high = vlevel * floor(position / 2)
+  alter va0 dc = $&a_low
+  alter va1 dc = $&a_high
   let n = 0
   while n lt 16
     let amp = floor(n / 4)
@@ -468,8 +455,20 @@ while pass le last_pass
     let limit = 0.012
     let steps = 5
   end
-  let low        = vector(4) * 0 - limit
-  let high       = vector(4) * 0 + limit
+* Positions 1 to 3 are bisected over 12 mV either side of the position-0
+* toggle split, in 5 steps.
+  let centre = vector(4) * 0
+  if (pass ge 2) & (pass le 4)
+    let limit = 0.012
+    let steps = 5
+    let i = 0
+    while i lt 4
+      let centre[i] = toggle[4 + i]
+      let i = i + 1
+    end
+  end
+  let low        = centre - limit
+  let high       = centre + limit
   let split_low  = low
   let split_high = high
   let zeros = vector(4) * 0
@@ -548,7 +547,7 @@ while pass le last_pass
 
 * A bisection that never read both values has no toggle inside its range.
   if (vecmin(ones) eq 0) | (vecmin(zeros) eq 0)
-    echo "Error: a bisection did not bracket a toggle within $&limit V"
+    echo "Error: a bisection did not bracket a toggle within $&limit V of its centre"
   end
 * The toggle split is taken on the asked split, which the bitlines would
 * carry with no amplifier on them. The split at the amplifier's pins also
@@ -586,10 +585,17 @@ while i lt 4
   let trimmed   = 1000 * toggle[4 + i]
   let zero_pin  = 1000 * toggle_pin[i]
   let trimmed_pin = 1000 * toggle_pin[4 + i]
+  let through1 = 1000 * toggle[8 + i]
+  let through2 = 1000 * toggle[12 + i]
+  let through3 = 1000 * toggle[16 + i]
   let code     = searched[i]
   echo "code = $&code"
   echo "trim_units = $&units"
   echo "offset_mv = $&trimmed"
+  echo "offset_position_mv = $&trimmed"
+  echo "offset_position_mv = $&through1"
+  echo "offset_position_mv = $&through2"
+  echo "offset_position_mv = $&through3"
   echo "offset_zero_code_mv = $&zero_code"
   echo "offset_pin_mv = $&trimmed_pin"
   echo "offset_zero_code_pin_mv = $&zero_pin"
@@ -598,7 +604,7 @@ while i lt 4
   end
   if step_pass gt 0
     let further = stepped[i] - 8 * floor(stepped[i] / 8)
-    let moved   = 1000 * toggle[8 + i] - trimmed
+    let moved   = 1000 * toggle[20 + i] - trimmed
     let step_mv = moved / ((further - magnitude) * (2 * sign_bit - 1))
     echo "step_mv = $&step_mv"
   end

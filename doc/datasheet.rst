@@ -116,7 +116,9 @@ not to scale.
 The whole-macro testbenches of section 6 apply a 12 ns clock, 8 ns high and
 4 ns low, with 100 ps edges through a kit buffer, and change every other
 input 0.5 ns after the falling edge, which gives 3.5 ns of setup and 8.5 ns
-of hold at the input latches. The figures of those runs are given below.
+of hold at the input latches. Each Q drives an inv_2 input and 5 fF in every
+figure of this datasheet. Read energy includes the charge of that load and
+grows with a heavier one. The figures of those runs are given below.
 
 ==================================  ========  =========  ======
 Parameter                           Symbol    Value      Run
@@ -410,7 +412,9 @@ model_access         10 % max      ``tt``           1.84 %              8.16 %  
 ===================  ============  ===============  ==================  =========  ==========  ====
 
 The read SNM and write rows are statistics over 200 samples (mean minus 3
-sigma, and every sample flipped both ways). ``fast_n_hot`` is the corner
+sigma, and every sample flipped both ways). The read energy is the mean over
+the 64 reads of the checkerboard in address order. Single reads, and streams
+in which every read turns all four Q bits over in another row, cost more. ``fast_n_hot`` is the corner
 that bounds read stability (strong access, weak pull-up).
 
 6.3 Function, logic and project rows
@@ -499,8 +503,12 @@ section 2). The array and the multiplexer draw almost nothing from their own
 supplies, because the precharge devices restore the bitlines, and their
 small negative figures are charge that coupled back into those supplies.
 
-The ``read_energy`` row is judged on the checkerboard bench, which reads
-every word, and gave 3.968 pJ (run C1).
+The ``read_energy`` row is judged on the checkerboard bench and gave
+3.968 pJ (run C1). That figure is the mean over the 64 reads of the
+checkerboard in address order. Single reads, and streams in which every read
+turns all four Q bits over in another row, cost more. Each Q drives an inv_2
+input and 5 fF in every figure of this datasheet. Read energy includes the
+charge of that load and grows with a heavier one.
 
 7.2 Standby current
 ~~~~~~~~~~~~~~~~~~~

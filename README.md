@@ -74,7 +74,7 @@ commit runs every row at every corner again.
 | Figure                              | Limit        | Value            | Netlist    | Run                                        |
 |-------------------------------------|--------------|------------------|------------|--------------------------------------------|
 | Checkerboard bit errors             | 0            | 0                | extracted  | checkerboard, tt, 1.8 V                    |
-| Read energy per access              | 4 pJ         | 3.968 pJ         | extracted  | checkerboard, tt, 1.8 V                    |
+| Read energy per access              | 4 pJ         | 3.968 pJ         | extracted  | checkerboard, tt, 1.8 V, mean of 64 reads  |
 | Pattern bit errors                  | 0            | 0                | extracted  | pattern, ss and slow_n_cold, 1.5 V         |
 | Read access, clock edge to Q        | 8 ns         | 3.76 ns          | extracted  | pattern, ss, 1.5 V                         |
 | Trimmed offset, every amplifier     | -8 to 8 mV   | -4.88 to 5.63 mV | extracted  | trim, ss, 1.5 V, 40 samples, seed 1        |
@@ -103,7 +103,12 @@ the same 40 samples), and differs from it by what the amplifier itself
 deposits on its inputs, which a read sees as well
 (`doc/failure-extracted-trim-search.rst`). The read split row and the
 `wl_to_sae`, `trim_shift`, `trim_direction` and `trim_mode_*` rows are the
-project's own. `doc/simulation-cost.rst` gives the CPU time and memory of
+project's own.
+
+The read energy is the mean over the 64 reads of the checkerboard in address
+order, with each Q driving an inv_2 input and 5 fF. Single reads, and streams
+in which every read turns all four Q bits over in another row, cost more, and
+a heavier Q load adds its charge. `doc/simulation-cost.rst` gives the CPU time and memory of
 every run, `doc/crossings.rst` the blocks at supply and temperature
 crossings, and `doc/design_review.rst` the review findings with their runs.
 
