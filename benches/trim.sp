@@ -14,10 +14,10 @@ gamsram trim search and sense-amplifier offset
 * every search read. After the search, which reads through column position 0
 * as the tester sequence does, the toggle split at the searched code is
 * bisected through each of the four column positions. with_step = 1 adds a
-* pass at one unit beyond the searched code, which prints the trim step. with_shift = 1 shifts the
-* code out after the search and compares it with TRIM. The shift takes a
-* quarter of a sample's time and no mismatch bears on it, so the mismatch
-* runs leave it out and one run at ss makes it.
+* pass at one unit beyond the searched code, which prints the trim step.
+* with_shift = 1 shifts the code out after the search and compares it with
+* TRIM. The shift adds 16 cycles to a sample and no mismatch bears
+* on it, so the mismatch runs leave it out and one run at ss makes it.
 * given_seed<n> and given_word<n> replace the search of the sample drawn with
 * seed given_seed<n> by the code word given_word<n>, so that a code searched
 * under one condition is read under another. Once any given_seed is set,

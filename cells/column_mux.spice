@@ -11,8 +11,8 @@
 * 1.68 um: the amplifier decides through these gates, and the kickback of
 * its tail flows back through them, so the mismatch of their resistance is
 * an offset of each column position that one trim code cannot cancel. That
-* offset falls as W^-1.5; at 1.68 um it is about 1.3 mV RMS at ss against
-* 3 mV at 0.84 um. The input (about 10 fF) settles to the bitline in ps.
+* offset falls as W^-1.5; at 1.68 um it is about 1.4 mV RMS at ss against
+* 3.2 mV at 0.84 um. The input (about 10 fF) settles to the bitline in ps.
 XR0     BL0  RSB0 SA   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XR0B    BLB0 RSB0 SAB  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XR1     BL1  RSB1 SA   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -34,7 +34,10 @@ were made on commit 532910a, with the trim devices at one always-on device a
 weight, the resets at 0.42 um and WLEN gated into the high predecode lines.
 ``signoff`` labels the pattern rows "on the schematic" because five of the
 six cells have no layout, while the sense bank in those runs is the one that
-Magic extracted.
+Magic extracted. None of these runs has been made again since the column
+mux's read pass gates were widened to 1.68 um and the precharge pull-ups
+narrowed to 0.42 um (note "Trimmed offset over the limit through column
+positions 1 to 3").
 
 The ``bitcell`` bench ran ``signoff/gamsram.toml`` on the schematic, and its
 figures were recorded with commit 98bc065. The bitcell is unchanged since

@@ -123,10 +123,10 @@ grows with a heavier one. The figures of those runs are given below.
 ==================================  ========  =========  ======
 Parameter                           Symbol    Value      Run
 ==================================  ========  =========  ======
-Read access, ``ss``, 1.5 V          t_acc     3.761 ns   P1
-Read access, ``slow_n_cold``        t_acc     3.038 ns   P1
-Wordline to SAE, ``ss``             t_wl_sae  1.444 ns   P1
-Wordline to SAE, ``slow_n_cold``    t_wl_sae  1.192 ns   P1
+Read access, ``ss``, 1.5 V          t_acc     3.720 ns   P1
+Read access, ``slow_n_cold``        t_acc     2.989 ns   P1
+Wordline to SAE, ``ss``             t_wl_sae  1.454 ns   P1
+Wordline to SAE, ``slow_n_cold``    t_wl_sae  1.179 ns   P1
 ==================================  ========  =========  ======
 
 The limits of the cycle were found with the ``cycle`` bench at ``ss``,
@@ -144,17 +144,17 @@ failed.
 ==================================  ========  =========  =========  ======
 Parameter                           Symbol    Passed     Failed     Run
 ==================================  ========  =========  =========  ======
-Clock high, low phase 4 ns          t_high    2.1 ns     2.0 ns     X1
+Clock high, low phase 4 ns          t_high    2.0 ns     1.9 ns     X1
 Clock low, high phase 8 ns          t_low     1.25 ns    1.0 ns     X2
 Setup at the input latches          t_su      0 ns       -0.1 ns    X3
 Hold at the input latches           t_h       0.2 ns     0.1 ns     X4
 Cycle, 2.25 ns high, 1.5 ns low     t_cyc     3.75 ns               X5
 ==================================  ========  =========  =========  ======
 
-With 2.1 ns high, Q changes after the falling edge (access 3.62 ns), and the
-read-back is still right. The least high and low phases add up to 3.35 ns,
+With 2.0 ns high, Q changes after the falling edge (access 3.81 ns), and the
+read-back is still right. The least high and low phases add up to 3.25 ns,
 which is shorter than the access, so the cycle is bound by the access
-instead. At 3.75 ns Q had reached only 0.94 V 50 ps before the next edge,
+instead. At 3.75 ns Q had reached only 1.30 V 50 ps before the next edge,
 and at 4.0 ns (2.5 ns high, 1.5 ns low) it was at the rail. A shorter cycle
 was not run. These limits hold for this pattern at ``ss`` alone. Other
 corners, mismatch and other addresses were not run.
@@ -171,12 +171,12 @@ the same run.
 ================================  ==============  ==============
 Stage                             ``tt``, 1.8 V   ``ss``, 1.5 V
 ================================  ==============  ==============
-Clock edge to wordline            0.773 ns        1.408 ns
-Wordline to SAE                   0.831 ns        1.439 ns
+Clock edge to wordline            0.726 ns        1.378 ns
+Wordline to SAE                   0.825 ns        1.466 ns
 SAE to SETQ                       0.272 ns        0.593 ns
 SR latch and Q driver             0.177 ns        0.326 ns
-Model access time                 2.052 ns        3.766 ns
-Transistor access time            2.090 ns        3.756 ns
+Model access time                 1.999 ns        3.763 ns
+Transistor access time            2.020 ns        3.670 ns
 ================================  ==============  ==============
 
 4.3 Access time against supply
@@ -190,18 +190,18 @@ access is one read of the whole macro. The table gives both.
 VDD       Model         Transistors       Difference
 ========  ============  ================  ==========
 1.3 V     no figure     no figure
-1.4 V     4.789 ns      4.769 ns          0.42 %
-1.5 V     3.766 ns      3.756 ns          0.27 %
-1.65 V    2.912 ns      2.909 ns          0.12 %
-1.8 V     2.339 ns      2.336 ns          0.12 %
-1.95 V    2.015 ns      2.019 ns          0.22 %
+1.4 V     4.774 ns      4.668 ns          2.27 %
+1.5 V     3.763 ns      3.670 ns          2.52 %
+1.65 V    2.849 ns      2.843 ns          0.20 %
+1.8 V     2.302 ns      2.309 ns          0.32 %
+1.95 V    1.989 ns      2.007 ns          0.87 %
 ========  ============  ================  ==========
 
-At 1.3 V the wordline rose 2.29 ns after the clock edge of the block run
-that times the path, 1.44 ns before that deck ends, and SAE had not risen
+At 1.3 V the wordline rose 2.27 ns after the clock edge of the block run
+that times the path, 1.46 ns before that deck ends, and SAE had not risen
 by then, so the run stopped with no wordline-to-SAE figure. This is the
 length of the deck and not a failed read, but the access at 1.3 V has no
-figure. The transistor read at 1.5 V gave 3.756 ns, against 3.761 ns in the
+figure. The transistor read at 1.5 V gave 3.670 ns, against 3.720 ns in the
 pattern bench (run P1).
 
 5. Trim in production
@@ -213,10 +213,14 @@ pattern bench (run P1).
 The search runs at the supply where offset is judged. The conditions are
 listed below. The step, gap and correction figures come from the schematic
 with the present trim devices (Offset trim of the sense amplifier, section
-3.1). The trimmed offset comes from run T1 on the extracted bank. The
-residual over the range comes from the codes of run T1 held on 4 samples at
-``ss`` over 1.5 to 1.95 V and 0 to 70 C, on the extracted bank (same note,
-section 3.4).
+3.1), on the read path before the read pass gates were widened to 1.68 um,
+and were not run again. The trimmed offset comes from run T1 on the
+extracted bank, through each of the four column positions with the code
+that the search found through position 0. The residual over the range
+comes from the codes of an earlier 40-sample run held on 4 samples at
+``ss`` over 1.5 to 1.95 V and 0 to 70 C, on the extracted bank and the
+read path of before the widening (same note, section 3.4); it was not run
+again.
 
 =============================================  ===================================
 Condition                                      Value
@@ -224,7 +228,7 @@ Condition                                      Value
 Supply during the search                       1.5 V
 Temperature during the search                  0 C (run T1, ``ss``)
 Clock during the search                        12 ns, 8 ns high, as in section 4
-Trimmed offset, ``ss``, 1.5 V, 0 C             -4.88 to +5.63 mV, 160 amplifiers
+Trimmed offset, ``ss``, 1.5 V, 0 C             -6.00 to 6.00 mV, 160 amplifiers, 4 positions
 Residual at 1.5 V, 0 to 70 C                   -5.63 to +3.38 mV (``ss``, 4 samples)
 Residual at 1.95 V, 0 to 70 C                  -9.38 to +4.88 mV (``ss``, 4 samples)
 Step of weight 1                               4.3 mV (``ss``) to 6.3 mV (``ff``)
@@ -292,7 +296,9 @@ A bit is kept unless Q of its amplifier differs from that amplifier's sign
 read, which leaves each code at its toggle point with a residual of less
 than one step on the original side. The search takes five trim-mode
 accesses, the last of them with the final code, and DONE rises 22 cycles
-after the START edge (264 ns at 12 ns).
+after the START edge (264 ns at 12 ns). The search reads through column
+position 0 alone, and run T1 then judges reads through all four positions
+with the codes held on TRIM.
 
 5.4 Shift-out and return on TRIM
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -306,7 +312,7 @@ SIGN = 1 switches the selected devices in on the SAB side, which moves the
 toggle split up. Codes 0 and 8 both select no device.
 
 The shift-out was run once at the tester's corner with the searched code
-taken from SERIAL_OUT (run T1, ``with_shift=1``), and gave no shift error.
+taken from SERIAL_OUT (run T3, ``with_shift=1``), and gave no shift error.
 The logic bench checks every shifted bit against TRIM in Icarus (Trim logic
 bench, section 3).
 
@@ -316,29 +322,34 @@ bench, section 3).
 The table below summarises run T1, 40 mismatch samples at ``ss``, 1.5 V,
 0 C, on the extracted bank. The offset is the toggle split of the bitlines,
 the split that the cells must put on them for Q to change. The untrimmed
-figure is the toggle split at code zero, and the sigma is the sample
-standard deviation.
+figure is the toggle split at code zero through position 0, and the sigma
+is the sample standard deviation. The trimmed figures are taken with the
+code that the search found through position 0, through that position and
+through all four.
 
-==========  =========  =========  ==================  ==================
-Amplifier   Mean       Sigma      Untrimmed range     Trimmed range
-==========  =========  =========  ==================  ==================
-0           2.21 mV    4.49 mV    -7.93 to 12.12 mV   -4.12 to 4.12 mV
-1           2.07 mV    4.45 mV    -7.22 to 10.98 mV   -2.62 to 4.12 mV
-2           1.65 mV    5.82 mV    -12.27 to 12.19 mV  -4.88 to 5.63 mV
-3           1.44 mV    4.68 mV    -7.23 to 12.24 mV   -4.88 to 4.12 mV
-All 160     1.84 mV    4.86 mV    -12.27 to 12.24 mV  -4.88 to 5.63 mV
-==========  =========  =========  ==================  ==================
+==========  =========  =========  ==================  ==================  ==================
+Amplifier   Mean       Sigma      Untrimmed range     Trimmed, position   Trimmed, all four
+                                                      0                   positions
+==========  =========  =========  ==================  ==================  ==================
+0           1.48 mV    4.82 mV    -10.14 to 11.30 mV  -4.12 to 2.62 mV    -6.00 to 3.75 mV
+1           1.87 mV    5.31 mV    -8.87 to 15.42 mV   -3.38 to 4.88 mV    -4.50 to 6.00 mV
+2           1.12 mV    3.80 mV    -7.29 to 13.65 mV   -2.62 to 1.88 mV    -5.25 to 5.25 mV
+3           0.03 mV    4.99 mV    -10.18 to 9.60 mV   -3.38 to 2.62 mV    -4.50 to 5.25 mV
+All 160     1.13 mV    4.77 mV    -10.18 to 15.42 mV  -4.12 to 4.88 mV    -6.00 to 6.00 mV
+==========  =========  =========  ==================  ==================  ==================
 
-The ``offset_untrimmed`` row takes amplifier 0 alone and prints 4.49 mV. The
-codes that the search chose are counted below.
+The ``offset_untrimmed`` row takes amplifier 0 alone and prints 4.82 mV.
+Between positions, the trimmed offset through positions 1 to 3 differs from
+that through position 0 by 1.39 mV RMS, at most 4.88 mV. The codes that
+the search chose are counted below.
 
-=========================  ====  ====  ====  ====  ====  ====  ====  ====
-Code                       0     1     2     3     8     9     10    11
-=========================  ====  ====  ====  ====  ====  ====  ====  ====
-Amplifiers                 53    33    20    1     34    13    4     2
-=========================  ====  ====  ====  ====  ====  ====  ====  ====
+=========================  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+Code                       0     1     2     3     4     5     8     9     10    11
+=========================  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
+Amplifiers                 29    42    14    9     2     1     32    17    7     7
+=========================  ====  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-No code beyond a magnitude of 3 was needed, against 7 available on each
+No code beyond a magnitude of 5 was needed, against 7 available on each
 side.
 
 6. Specification
@@ -349,11 +360,14 @@ side.
 
 Every figure of this datasheet names one of the runs below. Each is a single
 ``signoff sim`` run of one bench, except S1, which is a whole ``signoff
-run`` of the sense bank, and CI, which is the ``.ci/run`` of commit ced81eb.
-The cells, netlists and benches of the macro are the same in commits
-06a88aa, ba00b7b, 64791c2 and 3bc4229. Commit 321be25 adds the
-``sense_noise`` bench, commit 16674ed the ``cycle`` bench, and commit
-1fff162 only renames one parameter of that bench. Every macro run simulates the
+run`` of the sense bank, and T1, which is ``signoff run`` of a copy of
+``signoff/gamsram.toml`` cut to the ``trim`` bench and its two offset rows,
+so that it draws samples 1 to 40 as the whole ``signoff run`` does (run T2
+of the note "Trimmed offset over the limit through column positions 1 to
+3"). Runs D1 and N1 simulate the sense bank alone, whose cells and benches
+have not changed since their commit. Run C1 was made on the working tree
+of commit f0e2bd9 before its comment lines were written, with the same
+device lines. Every macro run simulates the
 extraction of the drawn sense bank with the other blocks on their
 schematics and estimated wire loads, which ``signoff`` labels "on the
 schematic" because five of the six cells have no layout.
@@ -361,27 +375,29 @@ schematic" because five of the six cells have no layout.
 =====  =========  ==========================================================================
 Run    Commit     Command
 =====  =========  ==========================================================================
-P1     06a88aa    ``signoff sim signoff/gamsram.toml pattern --corner ss,slow_n_cold --at vdd=1.5 -j 2``
-T1     06a88aa    ``signoff sim signoff/gamsram.toml trim --corner ss --samples 40 --seed 1 -j 6``
+P1     f0e2bd9    ``signoff sim signoff/gamsram.toml pattern --corner ss,slow_n_cold --at vdd=1.5 -j 2``
+T1     f0e2bd9    ``signoff run CONFIG --only spec -j 5``, CONFIG the cut copy above
+T3     f0e2bd9    ``signoff sim signoff/gamsram.toml trim --corner ss --samples 0 -j 2``
 D1     06a88aa    ``signoff sim signoff/gamsram.toml trim_direction --corner ss -j 1``
-C1     ba00b7b    ``signoff sim signoff/gamsram.toml checkerboard --corner tt -j 1``
-M1     64791c2    ``signoff sim signoff/gamsram.toml trim_mode standby --corner ff -j 2``
-B1     3bc4229    ``signoff sim signoff/gamsram.toml bitcell --corner fast_n_hot --samples 0 -j 1``
-E1     321be25    ``signoff sim signoff/gamsram.toml energy --corner tt --samples 0 -j 1``
+C1     f0e2bd9    ``signoff sim signoff/gamsram.toml checkerboard --corner tt -j 1``
+M1     f0e2bd9    ``signoff sim signoff/gamsram.toml trim_mode standby --corner ff -j 2``
+B1     f0e2bd9    ``signoff sim signoff/gamsram.toml bitcell --corner fast_n_hot --samples 0 -j 1``
+B2     f0e2bd9    ``signoff sim signoff/gamsram.toml bitcell --corner tt,ss,ff,fast_n_hot,slow_n_cold --samples 200 --seed 1 -j 2``
+E1     f0e2bd9    ``signoff sim signoff/gamsram.toml energy --corner tt --samples 0 -j 1``
 N1     321be25    ``signoff sim signoff/gamsram.toml sense_noise --corner ss --samples 0 -j 1``
-Mo2    321be25    ``signoff sim signoff/gamsram.toml model --corner ss --at vdd=1.3,1.4,1.5,1.65,1.8,1.95 -j 1``
-X1     16674ed    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 1 --at thigh=2n,2.1n,2.25n``
-X2     1fff162    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 1 --at tlow=1n,1.25n,1.5n``
-X3     16674ed    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 1 --at tchange=11.4n,11.6n,11.8n,11.9n,12n,12.1n,12.2n``
-X4     16674ed    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 1 --at tchange=-0.1n,0n,0.1n,0.2n,0.3n,0.5n``
-X5     1fff162    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 2 --at thigh=2.25n,2.5n --at tlow=1.5n,2n``
-Mo1    note       ``signoff sim signoff/gamsram.toml model --corner tt -j 1`` (Model bench,
+Mo2    f0e2bd9    ``signoff sim signoff/gamsram.toml model --corner ss --at vdd=1.3,1.4,1.5,1.65,1.8,1.95 -j 2``
+X1     f0e2bd9    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 2 --at thigh=2n,2.1n,2.25n``
+                  and the same with ``--at thigh=1.7n,1.8n,1.9n``
+X2     f0e2bd9    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 2 --at tlow=1n,1.25n,1.5n,2n``
+X3     f0e2bd9    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 2 --at tchange=11.4n,11.6n,11.8n,11.9n,12n,12.1n,12.2n``
+X4     f0e2bd9    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 2 --at tchange=-0.1n,0n,0.1n,0.2n,0.3n,0.5n``
+X5     f0e2bd9    ``signoff sim signoff/gamsram.toml cycle --corner ss --samples 0 -j 2 --at thigh=2.25n,2.5n --at tlow=1.5n,2n``
+Mo1    f0e2bd9    ``signoff sim signoff/gamsram.toml model --corner tt -j 1`` (Model bench,
                   section 3)
 L1     note       ``signoff sim signoff/gamsram.toml logic --corner tt -j 1`` (Trim logic
                   bench, section 6)
 F1     92a522b    ``signoff sim signoff/gamsram.toml flow --corner tt -j 1``
 S1     8877509    ``signoff run signoff/sense_bank.toml -j 1`` (Sense bank layout, section 6)
-CI     ced81eb    ``.ci/run``, bitcell rows only, since the bitcell has not changed
 =====  =========  ==========================================================================
 
 6.2 Binding rows
@@ -396,23 +412,26 @@ copied here. The margin is taken from the worst figure of the line.
 ===================  ============  ===============  ==================  =========  ==========  ====
 Row                  Limit         Corner           Figure              Margin     Netlist     Run
 ===================  ============  ===============  ==================  =========  ==========  ====
-read_access          8 ns max      ``ss``           3.761 ns            4.24 ns    extracted   P1
-read_access          8 ns max      ``slow_n_cold``  3.038 ns            4.96 ns    extracted   P1
+read_access          8 ns max      ``ss``           3.720 ns            4.28 ns    extracted   P1
+read_access          8 ns max      ``slow_n_cold``  2.989 ns            5.01 ns    extracted   P1
 read_access          8 ns max      other three      CI only
-offset_trimmed       -8 to 8 mV    ``ss``           -4.88 to 5.63 mV    2.37 mV    extracted   T1
-read_snm             60 mV min     ``fast_n_hot``   223 mV              163 mV     schematic   CI
+offset_trimmed       -8 to 8 mV    ``ss``           -4.13 to 4.88 mV    3.12 mV    extracted   T1
+offset_trimmed_pos   -8 to 8 mV    ``ss``           -6.00 to 6.00 mV    2.00 mV    extracted   T1
+read_snm             60 mV min     ``fast_n_hot``   227 mV              167 mV     schematic   B2
 read_snm             60 mV min     other four       CI only
-write_flip           2 min         every corner     2                              schematic   CI
+write_flip           2 min         every corner     2                              schematic   B2
 pattern              0 max         ``ss``           0                              extracted   P1
 pattern              0 max         ``slow_n_cold``  0                              extracted   P1
 pattern              0 max         other three      CI only
 pattern              0 max         all, 1.95 V      CI only
-read_energy          4 pJ max      ``tt``           3.968 pJ            0.032 pJ   extracted   C1
-model_access         10 % max      ``tt``           1.84 %              8.16 %     model       Mo1
+read_energy          4 pJ max      ``tt``           3.967 pJ            0.033 pJ   extracted   C1
+model_access         10 % max      ``tt``           1.03 %              8.97 %     model       Mo1
 ===================  ============  ===============  ==================  =========  ==========  ====
 
-The read SNM and write rows are statistics over 200 samples (mean minus 3
-sigma, and every sample flipped both ways). The read energy is the mean over
+``offset_trimmed_pos`` is the project's row ``offset_trimmed_positions``,
+which holds the same limit through all four column positions with the code
+searched through position 0. The read SNM and write rows are statistics
+over 200 samples (mean minus 3 sigma, and every sample flipped both ways). The read energy is the mean over
 the 64 reads of the checkerboard in address order. Single reads, and streams
 in which every read turns all four Q bits over in another row, cost more. ``fast_n_hot`` is the corner
 that bounds read stability (strong access, weak pull-up).
@@ -432,9 +451,9 @@ logic_reset          0 max         none             0                           
 flow_violations      0 max         none             0                              routed      F1
 slack_slow           0 ns min      slow, 5 %        0.843 ns            0.843 ns   routed      F1
 slack_fast           0 ns min      fast, 5 %        0.204 ns            0.204 ns   routed      F1
-read_split           1.14 ns max   ``slow_n_cold``  0.098 ns            1.04 ns    schematic   CI
-wl_to_sae            1.14 ns min   ``slow_n_cold``  1.192 ns            0.052 ns   extracted   P1
-trim_mode_wordline   150 mV max    ``ff``           2.87 mV             147 mV     extracted   M1
+read_split           1.14 ns max   ``slow_n_cold``  0.111 ns            1.03 ns    schematic   B2
+wl_to_sae            1.14 ns min   ``slow_n_cold``  1.179 ns            0.039 ns   extracted   P1
+trim_mode_wordline   150 mV max    ``ff``           1.92 mV             148 mV     extracted   M1
 trim_mode_wordline   150 mV max    other four       CI only
 trim_mode_data       0 max         ``ff``           0                              extracted   M1
 trim_mode_data       0 max         other four       CI only
@@ -442,7 +461,7 @@ trim_mode_sign       0 max         ``ff``           0                           
 trim_mode_sign       0 max         other four       CI only
 trim_direction       1 mV min      ``ss``           10.88 mV            9.88 mV    extracted   D1
 trim_direction       1 mV min      other four       CI only
-trim_shift           0 max         ``ss``           0                              extracted   T1
+trim_shift           0 max         ``ss``           0                              extracted   T3
 sense_delay          1.4 ns max    ``tt``           0.53 to 0.54 ns     0.86 ns    extracted   S1
 sense_delay          1.4 ns max    ``ss``           1.05 to 1.06 ns     0.34 ns    extracted   S1
 sense_delay          1.4 ns max    ``ff``           0.40 to 0.41 ns     0.99 ns    extracted   S1
@@ -461,7 +480,7 @@ The rows below are printed and gate nothing.
 ===================  ============  ===============  ==================  =========  ==========  ====
 Row                  Limit         Corner           Figure              Margin     Netlist     Run
 ===================  ============  ===============  ==================  =========  ==========  ====
-offset_untrimmed     reported      ``ss``           4.49 mV sigma                  extracted   T1
+offset_untrimmed     reported      ``ss``           4.82 mV sigma                  extracted   T1
 standby_current      3 uA max      ``ff``           1.643 uA            1.36 uA    extracted   M1
 pattern_1v4          0 max         ``ss``, 1.4 V    not run
 ===================  ============  ===============  ==================  =========  ==========  ====
@@ -483,15 +502,15 @@ current over eight timed reads. The table gives run E1, ``tt``, 1.8 V,
 ====================  ==================  ===========  =========
 Block                 Feeds               Run E1       Budget
 ====================  ==================  ===========  =========
-``timing_control``    clock, latches,     1.168 pJ     0.8 pJ
+``timing_control``    clock, latches,     1.125 pJ     0.8 pJ
                       PRE_B, EQB, SAE
-``row_decoder``       decode, wordline    0.241 pJ     0.4 pJ
-``precharge``         16 bitline pairs    1.141 pJ     1.0 pJ
-``sense_bank``        amplifiers, SR      1.423 pJ     0.6 pJ
+``row_decoder``       decode, wordline    0.243 pJ     0.4 pJ
+``precharge``         16 bitline pairs    1.124 pJ     1.0 pJ
+``sense_bank``        amplifiers, SR      1.460 pJ     0.6 pJ
                       latches, Q
-``column_mux``        multiplexer         -0.003 pJ    0.2 pJ
-bitcell array         cells               -0.008 pJ
-Total                                     3.961 pJ     3.0 pJ
+``column_mux``        multiplexer         0.005 pJ     0.2 pJ
+bitcell array         cells               -0.005 pJ
+Total                                     3.953 pJ     3.0 pJ
 ====================  ==================  ===========  =========
 
 The budget is the read-energy budget of the architecture (gamsram
@@ -501,10 +520,10 @@ because every read charges the always-on trim channels and the extracted
 wiring of its nodes (Read energy over budget on the extracted sense bank,
 section 2). The array and the multiplexer draw almost nothing from their own
 supplies, because the precharge devices restore the bitlines, and their
-small negative figures are charge that coupled back into those supplies.
+small figures are charge that coupled into or out of those supplies.
 
 The ``read_energy`` row is judged on the checkerboard bench and gave
-3.968 pJ (run C1). That figure is the mean over the 64 reads of the
+3.967 pJ (run C1). That figure is the mean over the 64 reads of the
 checkerboard in address order. Single reads, and streams in which every read
 turns all four Q bits over in another row, cost more. Each Q drives an inv_2
 input and 5 fF in every figure of this datasheet. Read energy includes the
@@ -548,7 +567,7 @@ butterfly curve, taken from two DC sweeps that force Q and then QB of one
 cell with both bitlines at VDD and the wordline high. Run B1 made the
 butterfly at ``fast_n_hot``, 1.5 V, 70 C, the corner that bounds read
 stability, with nominal devices. It gave the figures below, beside the
-mismatch statistic of the CI run.
+mismatch statistic of run B2.
 
 =============================================  =========  =========
 Figure                                         Value      Run
@@ -556,8 +575,8 @@ Figure                                         Value      Run
 Read SNM, lower lobe, nominal devices          248.2 mV   B1
 Read SNM, upper lobe, nominal devices          248.2 mV   B1
 Write flip time, both directions, nominal      0.223 ns   B1
-Read split to 60 mV, nominal                   0.059 ns   B1
-Read SNM, mean minus 3 sigma, 200 samples      223 mV     CI
+Read split to 60 mV, nominal                   0.072 ns   B1
+Read SNM, mean minus 3 sigma, 200 samples      227 mV     B2
 =============================================  =========  =========
 
 9. Sense-amplifier noise
@@ -611,7 +630,8 @@ section 7.3 is drawn by KLayout.
 .. figure:: datasheet_offset.png
 
    Toggle split on the bitlines of the 160 amplifiers of run T1 at code zero
-   and at the searched code, with the limits of 8 mV.
+   through position 0, and at the searched code through each of the four
+   column positions (640 reads), with the limits of 8 mV.
 
 .. figure:: datasheet_access.png
 
@@ -630,8 +650,9 @@ Timing at other corners and with mismatch    measured at ``ss``, 1.5 V only, on 
                                              nominal devices (section 4.1)
 Corners marked "CI only" in section 6        made by the full ``.ci/run`` of a commit, which has not
                                              been run on this design
-Read SNM and write rows at every corner      from the CI of commit ced81eb, not copied here
-Residual trim over supply and temperature    4 samples at ``ss`` only, and no search at another
+Read SNM at the other four corners           run B2 made them, not copied here
+Residual trim over supply and temperature    4 samples at ``ss`` only, on the read path before the
+                                             pass gates were widened, and no search at another
                                              supply or temperature
 ``pattern_1v4`` at 1.4 V                     not run
 Sense-amplifier noise and its share          the static points tried leave the input pair in triode

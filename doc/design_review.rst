@@ -349,6 +349,11 @@ was run and what stands open.
        trim --corner ss --samples 40 --seed 1 -j 6`` on the extraction:
        -4.88 to +5.63 mV after trim, -8.41 to +4.09 mV at the pins (note "Trimmed offset
        over the limit on the extracted sense bank").
+   * - D12
+     - Reads through column positions 1 to 3 reached 10.5 mV after trim.
+     - Read pass gates 1.68 um, precharge pull-ups 0.42 um.
+     - Row ``offset_trimmed_positions``: -6.00 to +6.00 mV (note "Trimmed offset over
+       the limit through column positions 1 to 3").
 
 5. Review of the source-switched trim unit
 ------------------------------------------

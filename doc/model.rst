@@ -68,10 +68,10 @@ on the design of this commit (``tt``, 1.8 V, 27 C, nominal devices).
 ==================================== ============ ===============
 Figure                               Value        Model parameter
 ==================================== ============ ===============
-Decode and wordline, CLK to WL       0.7732 ns    DECODE_NS
-Wordline to SAE                      0.8311 ns    WL_TO_SAE_NS
+Decode and wordline, CLK to WL       0.7261 ns    DECODE_NS
+Wordline to SAE                      0.8248 ns    WL_TO_SAE_NS
 Cell read current                    141.75 uA    CELL_UA
-Bitline capacitance                  39.59 fF     BITLINE_FF
+Bitline capacitance                  43.25 fF     BITLINE_FF
 Split at SAE (limited to VDD)        1800 mV      SENSE_SPLIT_MV
 Sense delay at the split             0.2717 ns    SENSE_NS
 Regeneration time constant           0.016 ns     SENSE_TAU_NS
@@ -83,13 +83,13 @@ The access times and the row's figure are given in the next table.
 ==================================== ============ ============
 Figure                               Limit        Value
 ==================================== ============ ============
-Model access time                                 2.052 ns
-Transistor access time                            2.0904 ns
-``model.access_error_pct``           10 %         1.84 %
+Model access time                                 1.999 ns
+Transistor access time                            2.0197 ns
+``model.access_error_pct``           10 %         1.03 %
 ==================================== ============ ============
 
-One bench run took 56.5 s of CPU (53.3 s user, 3.2 s system, measured with
-``/usr/bin/time`` around the ``signoff sim`` command above) and 30 s of
+One bench run took 40.9 s of CPU (32.2 s user, 8.6 s system, measured with
+the shell's ``time`` around the ``signoff sim`` command above) and 31 s of
 wall time, with the ``read`` deck running beside the block runs.
 
 The split that the equation gives at ``tt`` is far above VDD (about 3 V),
@@ -119,11 +119,11 @@ not catch it, as shown below.
 Figure                               Design       With the fault
 ==================================== ============ ================
 OUTPUT_NS                            0.1765 ns    0.1347 ns
-Model access time                    2.052 ns     2.010 ns
-``model.access_error_pct``           1.84 %       3.84 %
+Model access time                    1.999 ns     1.957 ns
+``model.access_error_pct``           1.03 %       3.10 %
 ==================================== ============ ================
 
-The whole sense and output delay is about 0.45 ns of the 2.09 ns access at
+The whole sense and output delay is about 0.45 ns of the 2.02 ns access at
 ``tt``, so a fault in this block run must cut it by more than a third for
 the row to see 10 %. Without the Q load it fell by 0.04 ns. The
 specification's fault takes the amplifier's own latch load away, which the

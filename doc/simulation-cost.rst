@@ -431,3 +431,35 @@ section 4 are not comparable with it one to one.
 The trim controller's OpenROAD flow (``flow`` bench) adds one run of 287 s
 of CPU to every CI ("Trim controller flow"), and the logic bench in Icarus
 well under a second (``logic`` bench, "Trim logic bench").
+
+7. Column positions in the trim bench
+-------------------------------------
+
+The ``trim`` bench bisects the toggle split at the searched code through
+column positions 1 to 3 as well as through position 0, 15 more reads a
+sample, 33 in all. Every column is loaded by the access devices of its 16
+cells, two instances of eight to a stored 0 and to a stored 1 on each
+bitline, since the bench raises no wordline. The analysis time of one
+sample at ``ss`` on the extraction (``signoff sim signoff/gamsram.toml trim
+--corner ss --samples 2 --seed 1 -j 2``, with four to seven other runs on
+the machine) was:
+
+===========================================  ===================
+Bench                                        Analysis, a sample
+===========================================  ===================
+Position 0 only, column 0 with its cells     184 to 186 s
+Four positions, 16 cells in every column     738 to 781 s
+Four positions, cells of columns 1 to 3 as   324 to 340 s
+their access devices
+Four positions, every column as its access   226 to 251 s
+devices (the bench)
+===========================================  ===================
+
+The runs of the second to fourth lines drew other mismatch samples, since
+their device count differs, and they ran under different loads. Forty
+samples of the bench at ``-j 6`` took 145 to 261 s of analysis each (run
+O1 of the note "Trimmed offset over the limit through column positions 1
+to 3"), the six longest while the machine carried two to three more runs
+than the others. The extra cost of the bench is therefore known only to
+within that spread, up to about a third of a sample; the ``.ci/run`` of
+each commit prints the total.

@@ -75,7 +75,11 @@ A positive code has the sign bit set and moves the toggle split up.
 
 Sections 3.1 and 3.2 were simulated with the present trim devices. Sections
 3.3, 3.4 and 3.7 were simulated with earlier devices (seven equal units a
-side, or the gate-switched unit) and have not been repeated.
+side, or the gate-switched unit) and have not been repeated. Every section of
+this note was simulated with the read pass gates and the precharge pull-ups
+at 0.84 um, before the pass gates were widened to 1.68 um and the pull-ups
+narrowed to 0.42 um (note "Trimmed offset over the limit through column
+positions 1 to 3"), and none has been repeated since.
 
 3.1 Step and range by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -78,21 +78,21 @@ def trim_offsets(folder, out):
         raise PlotError(f"{folder}: expected 40 trim samples, found {len(logs)}")
     before, after = [], []
     for log in logs:
-        values = printed(log, ["offset_zero_code_mv", "offset_mv"])
-        if len(values["offset_zero_code_mv"]) != 4 or len(values["offset_mv"]) != 4:
-            raise PlotError(f"{log}: expected four amplifiers")
+        values = printed(log, ["offset_zero_code_mv", "offset_position_mv"])
+        if len(values["offset_zero_code_mv"]) != 4 or len(values["offset_position_mv"]) != 16:
+            raise PlotError(f"{log}: expected four amplifiers at four column positions")
         before += values["offset_zero_code_mv"]
-        after += values["offset_mv"]
+        after += values["offset_position_mv"]
 
     figure, axes = plt.subplots(figsize=SIZE)
     bins = [edge - 16.5 for edge in range(0, 34, 1)]
-    axes.hist(before, bins=bins, alpha=0.6, label="code zero")
-    axes.hist(after, bins=bins, alpha=0.6, label="searched code")
+    axes.hist(before, bins=bins, alpha=0.6, label="code zero, 160 amplifiers")
+    axes.hist(after, bins=bins, alpha=0.6, label="searched code, 4 positions, 640 reads")
     for limit in (-8, 8):
         axes.axvline(limit, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlabel("Toggle split on the bitlines (mV)")
-    axes.set_ylabel("Amplifiers")
-    axes.set_title("Offset before and after trim, ss, 1.5 V, 160 amplifiers", fontsize=9)
+    axes.set_ylabel("Count")
+    axes.set_title("Offset before and after trim, ss, 1.5 V", fontsize=9)
     axes.legend(fontsize=7)
     save(figure, out / "datasheet_offset.png")
 

@@ -64,27 +64,27 @@ and estimated wire loads. The table gives each figure with the run that
 made it, and the datasheet (`doc/datasheet.rst`) gives every row by corner
 with its margin, the cycle, the tester sequence of the trim and what is
 still open. The transistor runs are single `signoff sim` runs of one bench
-at one corner, made on commits 06a88aa to 64791c2, whose cells, netlists
-and benches are those of this commit, and the logic, flow and model rows
-name the document that gives their run. The bitcell figures come from the
-whole `signoff run` that `.ci/run` made of commit ced81eb, because the
-bitcell and its figures have not changed since. The `.ci/run` of this
-commit runs every row at every corner again.
+at one corner, made on commit f0e2bd9, whose cells, netlists and benches
+are those of this commit, and the logic, flow and model rows name the
+document that gives their run. The trimmed-offset figures come from run T2
+of `doc/failure-column-position-offset.rst`, which draws the 40 samples as
+`signoff run` does. The datasheet's section 6.1 lists every run. The
+`.ci/run` of this commit runs every row at every corner again.
 
 | Figure                              | Limit        | Value            | Netlist    | Run                                        |
 |-------------------------------------|--------------|------------------|------------|--------------------------------------------|
 | Checkerboard bit errors             | 0            | 0                | extracted  | checkerboard, tt, 1.8 V                    |
-| Read energy per access              | 4 pJ         | 3.968 pJ         | extracted  | checkerboard, tt, 1.8 V, mean of 64 reads  |
+| Read energy per access              | 4 pJ         | 3.967 pJ         | extracted  | checkerboard, tt, 1.8 V, mean of 64 reads  |
 | Pattern bit errors                  | 0            | 0                | extracted  | pattern, ss and slow_n_cold, 1.5 V         |
-| Read access, clock edge to Q        | 8 ns         | 3.76 ns          | extracted  | pattern, ss, 1.5 V                         |
-| Trimmed offset, every amplifier     | -8 to 8 mV   | -4.88 to 5.63 mV | extracted  | trim, ss, 1.5 V, 40 samples, seed 1        |
-| Untrimmed offset sigma, amplifier 0 |              | 4.49 mV          | extracted  | trim, ss, 1.5 V, 40 samples, seed 1        |
-| Code shift-out errors               | 0            | 0                | extracted  | trim, ss, 1.5 V, with_shift=1              |
-| Read SNM, mean minus 3 sigma        | 60 mV        | 223 mV           | schematic  | bitcell, fast_n_hot, 1.5 V, 200 samples (CI of ced81eb) |
-| Write flips, both ways in 3 ns      | 2            | 2                | schematic  | bitcell, every corner, 1.5 V, 200 samples (CI of ced81eb) |
-| Read split to 60 mV                 | 1.14 ns      | 0.098 ns         | schematic  | bitcell, slow_n_cold, 1.5 V, 200 samples (CI of ced81eb) |
-| Wordline to SAE                     | 1.14 ns min  | 1.192 ns         | extracted  | pattern, slow_n_cold, 1.5 V                |
-| Wordline peak in trim mode          | 150 mV       | 2.87 mV          | extracted  | trim_mode, ff                              |
+| Read access, clock edge to Q        | 8 ns         | 3.72 ns          | extracted  | pattern, ss, 1.5 V                         |
+| Trimmed offset, every amplifier through each column position | -8 to 8 mV | -6.00 to 6.00 mV | extracted | trim, ss, 1.5 V, 40 samples (T2) |
+| Untrimmed offset sigma, amplifier 0 |              | 4.82 mV          | extracted  | trim, ss, 1.5 V, 40 samples (T2)           |
+| Code shift-out errors               | 0            | 0                | extracted  | trim, ss, 1.5 V, nominal, with_shift=1     |
+| Read SNM, mean minus 3 sigma        | 60 mV        | 227 mV           | schematic  | bitcell, fast_n_hot, 1.5 V, 200 samples, seed 1 |
+| Write flips, both ways in 3 ns      | 2            | 2                | schematic  | bitcell, every corner, 1.5 V, 200 samples, seed 1 |
+| Read split to 60 mV                 | 1.14 ns      | 0.111 ns         | schematic  | bitcell, slow_n_cold, 1.5 V, 200 samples, seed 1 |
+| Wordline to SAE                     | 1.14 ns min  | 1.179 ns         | extracted  | pattern, slow_n_cold, 1.5 V                |
+| Wordline peak in trim mode          | 150 mV       | 1.92 mV          | extracted  | trim_mode, ff                              |
 | Trim-mode read-back and sign errors | 0            | 0 and 0          | extracted  | trim_mode, ff                              |
 | Trim direction, full-scale code     | 1 mV min     | 10.9 mV          | extracted  | trim_direction, ss (other corners in CI)   |
 | Standby current (stretch)           | 3 uA         | 1.64 uA          | extracted  | standby, ff, 1.95 V                        |
@@ -93,13 +93,17 @@ commit runs every row at every corner again.
 | Trim logic unknown after reset      | 0            | 0                | RTL        | logic, Icarus                              |
 | Trim logic routing violations       | 0            | 0                | routed     | flow, sky130hd (`doc/flow.rst`)            |
 | Trim logic worst slack, slow, fast  | 0 ns min     | 0.843, 0.204 ns  | routed     | flow, 5 % derate                           |
-| Model access against transistors    | 10 %         | 1.84 %           | extracted  | model, tt (`doc/model.rst`)                |
+| Model access against transistors    | 10 %         | 1.03 %           | extracted  | model, tt (`doc/model.rst`)                |
 | Sense bank area                     |              | 2788 um2         | drawn      | signoff/sense_bank.toml                    |
 
 The trimmed offset is the toggle split of the bitlines, the split that the
-cells must put on them for Q to change. The split at the amplifier's pins
-when SAE rises is printed beside it (`offset_pin_mv`, -8.41 to 4.09 mV over
-the same 40 samples), and differs from it by what the amplifier itself
+cells must put on them for Q to change. It is taken through each of the
+four column positions with the one code that the search finds through
+position 0, as the tester sequence searches: -4.13 to 4.88 mV through position 0
+(row `offset_trimmed`) and -6.00 to 6.00 mV through all four (row
+`offset_trimmed_positions`). The split at the amplifier's pins when SAE
+rises is printed beside it (`offset_pin_mv`, -7.66 to 1.97 mV through position 0
+over the same 40 samples), and differs from it by what the amplifier itself
 deposits on its inputs, which a read sees as well
 (`doc/failure-extracted-trim-search.rst`). The read split row and the
 `wl_to_sae`, `trim_shift`, `trim_direction` and `trim_mode_*` rows are the
